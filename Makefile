@@ -1,0 +1,59 @@
+# PATHS AND TOOLS
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BUILD := build
+export PDK_ROOT PDK
+
+LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_latch
+CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells calc-test combs column test clean
+
+all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice
+
+cells: $(CELL_NETLISTS)
+
+# LEAF CELLS
+# xschem gets an in-memory undo, because runs that start together can exit with no netlist.
+$(BUILD)/cells/%.spice: cells/%.sch cells/*.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# FINGER CAPACITOR
+$(BUILD)/spice/finger_cap.spice: calc/fingercap.tcl calc/design.tcl calc/pimodel.tcl
+	@mkdir -p $(@D)
+	tclsh calc/pimodel.tcl > $@.tmp && mv $@.tmp $@
+
+calc-test:
+	tclsh calc/tests/all.tcl
+
+combs: $(BUILD)/spice/finger_cap.spice
+	tclsh layout/combs.tcl $(BUILD)/combs
+
+# SENSE CORE
+# One file holds the core and its children, because signoff lists the core as one cell.
+$(BUILD)/cells/sense_core.spice: spice/sense_core.spice $(BUILD)/cells/preamp.spice $(BUILD)/cells/strongarm.spice $(BUILD)/spice/finger_cap.spice
+	cat $^ > $@
+
+# SEQUENCER
+$(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.tcl
+	@mkdir -p $(BUILD)/synth $(@D)
+	TMPDIR=/tmp yosys -q -c synth/synth.tcl -l $(BUILD)/synth/yosys.log
+	tclsh synth/to_spice.tcl $(BUILD)/synth/sequencer.v > $@.tmp && mv $@.tmp $@
+
+# RUNS
+column: all
+	signoff sim signoff/cansense.toml column --corner tt
+
+test: all calc-test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

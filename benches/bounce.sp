@@ -1,0 +1,153 @@
+Sense core threshold shift under a supply and ground bounce at sense enable
+
+.param split=0 bounce_dd=0 bounce_ss=0 latch_q=0
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_read=9.9n edge=100p bl_edge=200p bounce_edge=200p
+
+* SUPPLY AND BOUNCE
+* Both rails step by the bounce amplitude as sae rises, vdd down and vss up.
+vsupply vdd_ext 0 {vdd}
+vbounce_dd vdd_ext vdd pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce_dd})
+vbounce_ss vss 0 pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce_ss})
+
+* PHASE DRIVERS
+* The drivers sit on the bounced rails, and their inputs are referred to the bounced ground.
+vaz az_in vss pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
+vazn az_n_in vss pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
+vpre pre_in vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
+vsae sae_in vss pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
+xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
+xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
+xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
+
+* BITLINES
+* The bitline sources are referred to the bounced ground.
+vbl bl_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
+vblb blb_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+rbl bl_src bl 1k
+rblb blb_src blb 1k
+xload bl blb vdd vss cell_load
+xprech bl blb pre_n vdd precharge
+
+* SENSE CORE AND LATCH
+xdut bl blb az az_n sae s_n r_n vdd vss sense_core
+xlatch s_n r_n q q_n vdd vss sr_latch
+.ic v(q)={latch_q*vdd} v(q_n)={(1-latch_q)*vdd}
+
+.control
+set num_threads=1
+save vdd vss v(s_n) v(r_n) v(q)
+
+* BOUNCE CASES
+* 0: none, 1: both rails, 2: supply only, 3: ground only
+let amp_dd = vector(4)
+let amp_ss = vector(4)
+let amp_dd[0] = 0
+let amp_ss[0] = 0
+let amp_dd[1] = 0.1
+let amp_ss[1] = 0.1
+let amp_dd[2] = 0.1
+let amp_ss[2] = 0
+let amp_dd[3] = 0
+let amp_ss[3] = 0.1
+let threshold = vector(4)
+let resolved = vector(4)
+
+let case = 0
+while case lt 4
+  let dd = amp_dd[case]
+  let ss = amp_ss[case]
+  alterparam bounce_dd = $&dd
+  alterparam bounce_ss = $&ss
+  alterparam latch_q = 0
+
+  * Threshold by bisection, each read preset to zero, the value a failed run leaves.
+  let low = -25e-3
+  let high = 25e-3
+  let read = 0
+  alterparam split = $&low
+  reset
+  tran 10p 9.9n
+  let last = length(v(s_n)) - 1
+  if time[last] gt 9.89n
+    let read = v(r_n)[last] - v(s_n)[last]
+  end
+  destroy all
+  let read_low = read
+  let read = 0
+  alterparam split = $&high
+  reset
+  tran 10p 9.9n
+  let last = length(v(s_n)) - 1
+  if time[last] gt 9.89n
+    let read = v(r_n)[last] - v(s_n)[last]
+  end
+  destroy all
+  let read_high = read
+  if (read_low eq 0) or (read_high eq 0)
+    echo "bounce: a simulation failed"
+    quit 1
+  end
+  if (read_low gt 0) or (read_high lt 0)
+    echo "bounce: the window does not bracket the threshold"
+    quit 1
+  end
+  let step = 0
+  while step lt 12
+    let middle = (low + high) / 2
+    let read = 0
+    alterparam split = $&middle
+    reset
+    tran 10p 9.9n
+    let last = length(v(s_n)) - 1
+    if time[last] gt 9.89n
+      let read = v(r_n)[last] - v(s_n)[last]
+    end
+    destroy all
+    if read eq 0
+      echo "bounce: a simulation failed"
+      quit 1
+    end
+    if read gt 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let threshold[case] = (low + high) / 2
+
+  * A 30 mV split in each polarity, with the latch starting on the other data. A read counts
+  * when the latch has flipped past half the squeezed supply and the StrongARM outputs are
+  * more than half of it apart the right way.
+  let ok_one = 0
+  alterparam split = 30m
+  alterparam latch_q = 0
+  reset
+  tran 10p 9.9n
+  let last = length(v(q)) - 1
+  let swing = v(vdd)[last] - v(vss)[last]
+  let ok_one = (time[last] gt 9.89n) and (v(q)[last] - v(vss)[last] gt swing / 2) and (v(r_n)[last] - v(s_n)[last] gt swing / 2)
+  destroy all
+  let ok_zero = 0
+  alterparam split = -30m
+  alterparam latch_q = 1
+  reset
+  tran 10p 9.9n
+  let last = length(v(q)) - 1
+  let swing = v(vdd)[last] - v(vss)[last]
+  let ok_zero = (time[last] gt 9.89n) and (v(q)[last] - v(vss)[last] lt swing / 2) and (v(s_n)[last] - v(r_n)[last] gt swing / 2)
+  destroy all
+  let resolved[case] = ok_one and ok_zero
+
+  let case = case + 1
+end
+
+* WORST CASE
+let shift = 1e3 * abs(threshold - threshold[0])
+let error_mv = maximum(shift)
+let split_ok = minimum(resolved)
+echo "error_mv = $&error_mv"
+echo "split_ok = $&split_ok"
+.endc
+.end
