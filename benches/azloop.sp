@@ -1,7 +1,5 @@
 Phase margin of the preamplifier auto-zero loops
 
-.param t_e2=6.25n edge=100p
-
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,7 +1,7 @@
 Sense core threshold shift under a supply and ground bounce at sense enable
 
 .param split=0 bounce_dd=0 bounce_ss=0 latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_read=9.9n edge=100p bl_edge=200p bounce_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p bounce_edge=200p
 
 * SUPPLY AND BOUNCE
 * Both rails step by the bounce amplitude as sae rises, vdd down and vss up.
@@ -118,25 +118,30 @@ while case lt 4
   let threshold[case] = (low + high) / 2
 
   * A 30 mV split in each polarity, with the latch starting on the other data. A read counts
-  * when the latch has flipped past half the squeezed supply and the StrongARM outputs are
-  * more than half of it apart the right way.
+  * when the StrongARM outputs are more than half the squeezed supply apart the right way
+  * 0.1 ns before e5, and the latch has flipped past half of it by e6, well before data_out
+  * is loaded at e0.
   let ok_one = 0
   alterparam split = 30m
   alterparam latch_q = 0
   reset
-  tran 10p 9.9n
+  tran 10p 11.25n
+  meas tran s_sense find v(s_n) at=9.9n
+  meas tran r_sense find v(r_n) at=9.9n
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
-  let ok_one = (time[last] gt 9.89n) and (v(q)[last] - v(vss)[last] gt swing / 2) and (v(r_n)[last] - v(s_n)[last] gt swing / 2)
+  let ok_one = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] gt swing / 2) and (r_sense - s_sense gt swing / 2)
   destroy all
   let ok_zero = 0
   alterparam split = -30m
   alterparam latch_q = 1
   reset
-  tran 10p 9.9n
+  tran 10p 11.25n
+  meas tran s_sense find v(s_n) at=9.9n
+  meas tran r_sense find v(r_n) at=9.9n
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
-  let ok_zero = (time[last] gt 9.89n) and (v(q)[last] - v(vss)[last] lt swing / 2) and (v(s_n)[last] - v(r_n)[last] gt swing / 2)
+  let ok_zero = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] lt swing / 2) and (s_sense - r_sense gt swing / 2)
   destroy all
   let resolved[case] = ok_one and ok_zero
 

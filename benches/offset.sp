@@ -1,7 +1,7 @@
 Sense core input-referred offset by bisection of the bitline split
 
 .param split=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_read=9.9n edge=100p bl_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -31,7 +31,8 @@ xprech bl blb pre_n vdd precharge
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
 xlatch s_n r_n q q_n vdd vss sr_latch
 
-* The latch holds a 0 from the previous read, because its state loads s_n and r_n unequally.
+* The latch starts on a 0 from the previous read. Its state loads s_n and r_n unequally,
+* so it is fixed for the figure to repeat.
 .ic v(q)=0 v(q_n)={vdd}
 
 .control
@@ -39,9 +40,9 @@ set num_threads=1
 save v(s_n) v(r_n)
 
 * DECISION AT BOTH ENDS
-* The sense core reads 1 when s_n is below r_n. A read of 1 must need a positive split, so the
-* window must bracket the threshold.
-* Each read is preset to zero, the value that a failed simulation leaves behind.
+* The sense core reads 1 when s_n is below r_n 0.1 ns before e5. A read of 1 must need a
+* positive split, so the window must bracket the threshold. Each read is preset to zero,
+* the value that a failed simulation leaves behind.
 let low = -25e-3
 let high = 25e-3
 let read = 0
@@ -49,7 +50,7 @@ alterparam split = $&low
 reset
 tran 10p 9.9n
 let last = length(v(s_n)) - 1
-if time[last] > 9.89n
+if time[last] gt 9.89n
   let read = v(r_n)[last] - v(s_n)[last]
 end
 destroy all
@@ -59,38 +60,38 @@ alterparam split = $&high
 reset
 tran 10p 9.9n
 let last = length(v(s_n)) - 1
-if time[last] > 9.89n
+if time[last] gt 9.89n
   let read = v(r_n)[last] - v(s_n)[last]
 end
 destroy all
 let read_high = read
-if read_low = 0 or read_high = 0
+if (read_low eq 0) or (read_high eq 0)
   echo "offset: a simulation failed"
   quit 1
 end
-if read_low > 0 or read_high < 0
+if (read_low gt 0) or (read_high lt 0)
   echo "offset: the window does not bracket the threshold"
   quit 1
 end
 
 * BISECTION
 let step = 0
-while step < 12
+while step lt 12
   let middle = (low + high) / 2
   let read = 0
   alterparam split = $&middle
   reset
   tran 10p 9.9n
   let last = length(v(s_n)) - 1
-  if time[last] > 9.89n
+  if time[last] gt 9.89n
     let read = v(r_n)[last] - v(s_n)[last]
   end
   destroy all
-  if read = 0
+  if read eq 0
     echo "offset: a simulation failed"
     quit 1
   end
-  if read > 0
+  if read gt 0
     let high = middle
   else
     let low = middle

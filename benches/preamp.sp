@@ -1,7 +1,7 @@
 Preamplifier coupling ratio, gain at sense enable, DC gain and idle current
 
 .param step=5m
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_read=9.9n edge=100p bl_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
 
 * SUPPLIES
 * The sense core has its own supply, so its current is the two inverters while the latch is reset.

@@ -1,7 +1,7 @@
 Sense core reading a 30 mV bitline split set through 1 kohm, both polarities
 
 .param split=30m latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_read=9.9n edge=100p bl_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -38,8 +38,9 @@ xlatch s_n r_n q q_n vdd vss sr_latch
 set num_threads=1
 save vdd v(sae) v(s_n) v(r_n) v(q)
 
-* A read counts when, at e5 less 0.1 ns, the latch has flipped past half supply and the
-* StrongARM outputs are more than half a supply apart the right way.
+* A read counts when the StrongARM outputs are more than half a supply apart the right way
+* 0.1 ns before e5, and the latch has flipped past half supply by e6, well before data_out
+* is loaded at e0.
 
 * READ OF 1
 * Each check is preset to the failing value, which is what a failed measure leaves behind.
@@ -48,11 +49,11 @@ let delay_one = 0
 alterparam split = 30m
 alterparam latch_q = 0
 reset
-tran 5p 9.9n
+tran 5p 11.25n
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran s_fall when v(s_n)=$&half fall=1
-meas tran q_end find v(q) at=9.9n
+meas tran q_end find v(q) at=11.2n
 meas tran s_end find v(s_n) at=9.9n
 meas tran r_end find v(r_n) at=9.9n
 let ok_one = (q_end gt half) and (r_end - s_end gt half)
@@ -65,11 +66,11 @@ let delay_zero = 0
 alterparam split = -30m
 alterparam latch_q = 1
 reset
-tran 5p 9.9n
+tran 5p 11.25n
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran r_fall when v(r_n)=$&half fall=1
-meas tran q_end find v(q) at=9.9n
+meas tran q_end find v(q) at=11.2n
 meas tran s_end find v(s_n) at=9.9n
 meas tran r_end find v(r_n) at=9.9n
 let ok_zero = (q_end lt half) and (s_end - r_end gt half)

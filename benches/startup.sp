@@ -1,7 +1,7 @@
 Auto-zero start-up from either rail
 
 .param edge=100p
-.param t_e5=0.5n t_e0=4.25n t_e2=6.75n t_e3=8n t_e4=9.25n t_next=10.5n t_settled=30n
+.param t_e5=0.5n t_e2=6.75n t_e3=8n t_e4=9.25n t_next=10.5n
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -9,10 +9,11 @@ vss vss 0 0
 
 * PHASE DRIVERS
 * Auto-zero closes at e5 and opens at e2, then closes again at the next e5 for a long settle.
+* The latch resets at e5 with the auto-zero closing, so its kick settles over the whole window.
 vaz az_in 0 pwl(0 {vdd} {t_e5} {vdd} {t_e5+edge} 0 {t_e2} 0 {t_e2+edge} {vdd} {t_next} {vdd} {t_next+edge} 0)
 vazn az_n_in 0 pwl(0 0 {t_e5} 0 {t_e5+edge} {vdd} {t_e2} {vdd} {t_e2+edge} 0 {t_next} 0 {t_next+edge} {vdd})
 vpre pre_in 0 pwl(0 0 {t_e5} 0 {t_e5+edge} {vdd} {t_e3} {vdd} {t_e3+edge} 0 {t_next} 0 {t_next+edge} {vdd})
-vsae sae_in 0 pwl(0 0 {t_e0} 0 {t_e0+edge} {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+vsae sae_in 0 pwl(0 0 {t_e5} 0 {t_e5+edge} {vdd} {t_e4} {vdd} {t_e4+edge} 0)
 xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
 xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
 xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
@@ -44,7 +45,7 @@ xlatch_b s_n_b r_n_b q_b q_n_b vdd vss sr_latch
 
 .control
 set num_threads=1
-save xdut_a.xpre.inl xdut_a.xpre.inr xdut_b.xpre.inl xdut_b.xpre.inr
+save vdd xdut_a.xpre.inl xdut_a.xpre.inr xdut_b.xpre.inl xdut_b.xpre.inr
 tran 10p 30n
 
 * RELEASE AND SETTLED VALUES
@@ -63,18 +64,20 @@ meas tran b_l_start find v(xdut_b.xpre.inl) at=0
 
 * WORST CASE
 * Both columns must settle to the same trip points, and each must have started at its rail.
-let ok = 0
-let residue = 1e3 * abs(vector(4))
-let residue[0] = 1e3 * abs(a_l_release - a_l_settled)
-let residue[1] = 1e3 * abs(a_r_release - a_r_settled)
-let residue[2] = 1e3 * abs(b_l_release - b_l_settled)
-let residue[3] = 1e3 * abs(b_r_release - b_r_settled)
 let spread = 1e3 * max(abs(a_l_settled - b_l_settled), abs(a_r_settled - b_r_settled))
-let ok = (a_l_start lt 0.05) and (b_l_start gt 1.5) and (spread lt 0.05)
+let ok = 0
+let found = length(a_l_release) + length(a_r_release) + length(b_l_release) + length(b_r_release)
+let supply = v(vdd)[0]
+let ok = (found eq 4) and (a_l_start lt 0.05 * supply) and (b_l_start gt 0.95 * supply) and (spread lt 0.05)
 if ok eq 0
   echo "startup: a start was not at its rail, or the two columns settled apart"
   quit 1
 end
+let residue = vector(4)
+let residue[0] = 1e3 * abs(a_l_release - a_l_settled)
+let residue[1] = 1e3 * abs(a_r_release - a_r_settled)
+let residue[2] = 1e3 * abs(b_l_release - b_l_settled)
+let residue[3] = 1e3 * abs(b_r_release - b_r_settled)
 let residue_mv = maximum(residue)
 echo "residue_mv = $&residue_mv"
 .endc

@@ -5,11 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {Inverters: lvt, 0.8 um channels, NMOS the stronger device, so the
-trip point sits near 0.45 vdd (0.69 V at ss cold, 0.77 V at fs hot) where
-the NMOS switch still conducts at 1.62 V. About 16 uA each at tt and gm
-near 100 uS at ss, 1.62 V, -40 C, so auto-zero settles from either rail
-to 0.5 mV in 6.25 ns. Trip-point sigma about 5 mV per inverter.} 60 -800 0 0 0.25 0.25 {}
+T {Inverters: lvt, 0.5 um channels, NMOS the stronger device, so the
+trip point sits near 0.45 vdd, where the NMOS switch still conducts at
+1.62 V and the PMOS latch inputs have overdrive. About 17.5 uA each at tt
+and gm near 100 uS at ss, 1.62 V, -40 C, so auto-zero settles from either
+rail to 0.5 mV in 6.25 ns. Small gates keep k near 0.8, and the trip-point
+sigma near 8 mV per inverter is divided by k A of 12 or more at sense time.} 60 -820 0 0 0.25 0.25 {}
 T {Feedback switch: two fingers of 0.42 um, so the dummy
 is exactly one finger (half size). The half of the switch
 charge that lands on the output only lowers the latch
@@ -32,8 +33,8 @@ C {devices/lab_pin.sym} 960 -300 0 0 {name=lxcra lab=blb}
 C {devices/lab_pin.sym} 1040 -300 0 1 {name=lxcrb lab=inr}
 C {devices/lab_pin.sym} 1000 -260 0 0 {name=lxcrv lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MPL
-W=1.2
-L=0.8
+W=0.8
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,8 +51,8 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=lMPLg lab=inl}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=lMPLb lab=outl}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=lMPLw lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MNL
-W=1.5
-L=0.8
+W=1.0
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,8 +105,8 @@ C {devices/lab_pin.sym} 580 -480 0 0 {name=lMDLg lab=az_n}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=lMDLb lab=inl}
 C {devices/lab_pin.sym} 620 -480 0 1 {name=lMDLw lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPR
-W=1.2
-L=0.8
+W=0.8
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,8 +123,8 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=lMPRg lab=inr}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=lMPRb lab=outr}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=lMPRw lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MNR
-W=1.5
-L=0.8
+W=1.0
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,8 +12,10 @@ raises this pair's overdrive. An NMOS pair starves there at ss cold.} 60 -960 0 
 T {Kickback dummies: the tail rising at evaluation lifts the
 inputs through the input pair. These pull them back down
 as sae_n falls, and scale with the pair across corners.} 900 -960 0 0 0.25 0.25 {}
-T {Output inverters keep the SR latch, whose input load
-depends on its state, off the regenerating nodes.
+T {Output buffers: three inverters.
+The SR latch loads its inputs according to its state, and
+through a single inverter that shifted a slowly resolving
+decision by up to 1 mV under bounce at ss cold.
 latr rising means inl above inr, so outl_n falls.} 1500 -960 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 -800 0 0 {name=p1 lab=inl}
 C {devices/ipin.sym} 60 -770 0 0 {name=p2 lab=inr}
@@ -112,9 +114,9 @@ C {devices/lab_pin.sym} 870 -580 0 1 {name=lMI2t lab=tail}
 C {devices/lab_pin.sym} 830 -550 0 0 {name=lMI2g lab=inr}
 C {devices/lab_pin.sym} 870 -520 0 1 {name=lMI2b lab=q}
 C {devices/lab_pin.sym} 870 -550 0 1 {name=lMI2w lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -400 0 0 {name=MP3
-W=1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -400 0 0 {name=MP3
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,16 +125,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 570 -430 0 1 {name=lMP3t lab=p}
 C {devices/lab_pin.sym} 530 -400 0 0 {name=lMP3g lab=latr}
 C {devices/lab_pin.sym} 570 -370 0 1 {name=lMP3b lab=latl}
 C {devices/lab_pin.sym} 570 -400 0 1 {name=lMP3w lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -400 0 0 {name=MP4
-W=1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -400 0 0 {name=MP4
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +143,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 870 -430 0 1 {name=lMP4t lab=q}
@@ -292,7 +294,7 @@ C {devices/lab_pin.sym} 1270 -730 0 1 {name=lMK2t lab=inr}
 C {devices/lab_pin.sym} 1230 -700 0 0 {name=lMK2g lab=sae_n}
 C {devices/lab_pin.sym} 1270 -670 0 1 {name=lMK2b lab=inr}
 C {devices/lab_pin.sym} 1270 -700 0 1 {name=lMK2w lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MBLP
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MBL1P
 W=0.84
 L=0.15
 nf=1
@@ -306,11 +308,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=lMBLPt lab=vdd}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=lMBLPg lab=latr}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=lMBLPb lab=outl_n}
-C {devices/lab_pin.sym} 1520 -400 0 1 {name=lMBLPw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MBLN
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=lMBL1Pt lab=vdd}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=lMBL1Pg lab=latr}
+C {devices/lab_pin.sym} 1520 -370 0 1 {name=lMBL1Pb lab=bufl1}
+C {devices/lab_pin.sym} 1520 -400 0 1 {name=lMBL1Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MBL1N
 W=0.42
 L=0.15
 nf=1
@@ -324,11 +326,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -280 0 1 {name=lMBLNt lab=outl_n}
-C {devices/lab_pin.sym} 1480 -250 0 0 {name=lMBLNg lab=latr}
-C {devices/lab_pin.sym} 1520 -220 0 1 {name=lMBLNb lab=vss}
-C {devices/lab_pin.sym} 1520 -250 0 1 {name=lMBLNw lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MBRP
+C {devices/lab_pin.sym} 1520 -280 0 1 {name=lMBL1Nt lab=bufl1}
+C {devices/lab_pin.sym} 1480 -250 0 0 {name=lMBL1Ng lab=latr}
+C {devices/lab_pin.sym} 1520 -220 0 1 {name=lMBL1Nb lab=vss}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=lMBL1Nw lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MBL2P
 W=0.84
 L=0.15
 nf=1
@@ -342,11 +344,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -430 0 1 {name=lMBRPt lab=vdd}
-C {devices/lab_pin.sym} 1680 -400 0 0 {name=lMBRPg lab=latl}
-C {devices/lab_pin.sym} 1720 -370 0 1 {name=lMBRPb lab=outr_n}
-C {devices/lab_pin.sym} 1720 -400 0 1 {name=lMBRPw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -250 0 0 {name=MBRN
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=lMBL2Pt lab=vdd}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=lMBL2Pg lab=bufl1}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=lMBL2Pb lab=bufl2}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=lMBL2Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -250 0 0 {name=MBL2N
 W=0.42
 L=0.15
 nf=1
@@ -360,7 +362,151 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -280 0 1 {name=lMBRNt lab=outr_n}
-C {devices/lab_pin.sym} 1680 -250 0 0 {name=lMBRNg lab=latl}
-C {devices/lab_pin.sym} 1720 -220 0 1 {name=lMBRNb lab=vss}
-C {devices/lab_pin.sym} 1720 -250 0 1 {name=lMBRNw lab=vss}
+C {devices/lab_pin.sym} 1720 -280 0 1 {name=lMBL2Nt lab=bufl2}
+C {devices/lab_pin.sym} 1680 -250 0 0 {name=lMBL2Ng lab=bufl1}
+C {devices/lab_pin.sym} 1720 -220 0 1 {name=lMBL2Nb lab=vss}
+C {devices/lab_pin.sym} 1720 -250 0 1 {name=lMBL2Nw lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -400 0 0 {name=MBL3P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -430 0 1 {name=lMBL3Pt lab=vdd}
+C {devices/lab_pin.sym} 1880 -400 0 0 {name=lMBL3Pg lab=bufl2}
+C {devices/lab_pin.sym} 1920 -370 0 1 {name=lMBL3Pb lab=outl_n}
+C {devices/lab_pin.sym} 1920 -400 0 1 {name=lMBL3Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MBL3N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -280 0 1 {name=lMBL3Nt lab=outl_n}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=lMBL3Ng lab=bufl2}
+C {devices/lab_pin.sym} 1920 -220 0 1 {name=lMBL3Nb lab=vss}
+C {devices/lab_pin.sym} 1920 -250 0 1 {name=lMBL3Nw lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MBR1P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=lMBR1Pt lab=vdd}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=lMBR1Pg lab=latl}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=lMBR1Pb lab=bufr1}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=lMBR1Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MBR1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 20 0 1 {name=lMBR1Nt lab=bufr1}
+C {devices/lab_pin.sym} 1480 50 0 0 {name=lMBR1Ng lab=latl}
+C {devices/lab_pin.sym} 1520 80 0 1 {name=lMBR1Nb lab=vss}
+C {devices/lab_pin.sym} 1520 50 0 1 {name=lMBR1Nw lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MBR2P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=lMBR2Pt lab=vdd}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=lMBR2Pg lab=bufr1}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=lMBR2Pb lab=bufr2}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=lMBR2Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 50 0 0 {name=MBR2N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 20 0 1 {name=lMBR2Nt lab=bufr2}
+C {devices/lab_pin.sym} 1680 50 0 0 {name=lMBR2Ng lab=bufr1}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=lMBR2Nb lab=vss}
+C {devices/lab_pin.sym} 1720 50 0 1 {name=lMBR2Nw lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=MBR3P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=lMBR3Pt lab=vdd}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBR3Pg lab=bufr2}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBR3Pb lab=outr_n}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBR3Pw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MBR3N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 20 0 1 {name=lMBR3Nt lab=outr_n}
+C {devices/lab_pin.sym} 1880 50 0 0 {name=lMBR3Ng lab=bufr2}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=lMBR3Nb lab=vss}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=lMBR3Nw lab=vss}

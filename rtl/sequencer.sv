@@ -82,15 +82,16 @@ module sequencer (
   // PHASE DRIVERS
   // The edges at e3 go from half through kit gates placed here, because synthesis
   // merged them into a deep shared decoder that put the wordline after sense enable
-  // at the slow corner. half loads five gate inputs only, to keep its clock-rate
-  // switching small.
+  // at the slow corner. half loads six gate inputs only, to keep its clock-rate
+  // switching small. Sense enable ends at e5, so the StrongARM reset kick falls at
+  // the start of the auto-zero window and not 2.5 ns before its release.
   logic       count0_n;
   logic [3:0] group_enable;
 
   assign count0_n = ~count[0];
 
   sky130_fd_sc_hd__nor2_2 precharge_gate (.A(half), .B(count0_n), .Y(pre_n));
-  sky130_fd_sc_hd__buf_2  sense_gate     (.A(count[1]), .X(sae));
+  sky130_fd_sc_hd__and3b_2 sense_gate   (.A_N(half), .B(count[1]), .C(count[0]), .X(sae));
 
   for (genvar group = 0; group < 4; group++) begin : row_group
     sky130_fd_sc_hd__nor2_1 enable_gate (.A(half), .B(group_select_n[group]), .Y(group_enable[group]));
