@@ -18,3 +18,60 @@ Synthesised netlist check reported undriven outputs
 ``check -assert`` reported every output as undriven because Yosys did not know
 the direction of the kit cells' pins. The Liberty is now read with
 ``read_liberty -lib`` before the RTL, so the check sees real drivers.
+
+Wordline rose after sense enable at the slow corner
+---------------------------------------------------
+
+The first synthesised sequencer drove each wordline from the falling-edge
+register through a shared ``pre_n`` gate with a heavy fanout, then a nand4
+and a nor2 or nor3. The wordline reached 50% 1.05 ns after e3 at tt and
+2.2 ns after e3 at ss, -40 C, while ``sae`` rose 0.81 ns after e4 there. The
+split at sense enable was about 0 mV at ss and sf, and the column only read
+correctly because the StrongARM was still resolving when the wordline came.
+Rows on nor3 gates were also slower than rows on nor2 gates.
+
+The fix places the e3 edges on kit gates instantiated in the RTL. The row is
+selected from e2, a half cycle early, and ``half`` reaches a wordline through
+a nor2 group enable and an and2 driver. ``half`` loads four group gates
+instead of sixteen row gates, to keep its clock-rate switching small. The
+read testbench then gave a split of 236 mV at ss, -40 C and 321 mV at tt.
+
+NMOS-input StrongARM starved at slow and cold
+---------------------------------------------
+
+Switch injection (about -80 mV) and kickback (about -100 mV) pulled the
+StrongARM inputs down to about 0.6 V at ss, -40 C. Under bounce on both rails
+the preamplifier outputs also fell together, because ground bounce lifts the
+bitline-coupled inverter inputs 70 mV to 85 mV above their trip point. The
+latch froze half regenerated and gave a bounce error of 22 mV at ss (2.8 mV
+at tt). A PMOS input pair, which only gains overdrive when the preamplifier
+outputs fall, brought the error to 0.2 mV.
+
+Auto-zero switch nearly off at fs, 125 C
+----------------------------------------
+
+With the inverter trip point near vdd/2 (1.0 V at fs, 1.62 V, 125 C), the
+NMOS feedback switch had 0.62 V of gate drive against a body-affected
+threshold of 0.70 V. Its conductance fell to 2.6 uS, the loop's unity-gain
+frequency to 65 MHz, and the start-up residue reached 70 mV. The inverter
+NMOS is now the stronger device, so the trip point sits near 0.45 vdd
+(0.66 V to 0.86 V over the corners), and the switch has two fingers.
+
+SR latch load depended on its state
+-----------------------------------
+
+The StrongARM drove the SR latch directly, and the two NAND inputs loaded its
+regenerating nodes unequally depending on the stored bit. This gave 0.4 mV to
+0.8 mV of hysteresis in the threshold, and 1 mV of bounce error at ss with
+one buffer inverter. Three buffer inverters on each output and an lvt latch
+PMOS removed it.
+
+StrongARM reset kick inside the auto-zero window
+------------------------------------------------
+
+With ``sae`` released at e0 of the next access, the StrongARM reset kicked
+the preamplifier outputs 2.5 ns before auto-zero opened. The start-up residue
+was 0.96 mV at ss and fs and 0.61 mV at sf, against 0.5 mV. ``sae`` now ends
+at e5, together with the auto-zero closing, because the SR latch holds the
+decision until ``data_out`` loads at e0. The residue fell to 0.11 mV at ss and
+0.04 mV at sf.
