@@ -49,7 +49,8 @@ $(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.
 
 # RUNS
 column: all
-	signoff sim signoff/cansense.toml column --corner tt
+	@status=0; signoff sim signoff/cansense.toml column --corner tt --out $(BUILD)/column || status=1; \
+	grep -h '^access' $(BUILD)/column/spec/column/tt/run.log || status=1; exit $$status
 
 test: all calc-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

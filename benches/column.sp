@@ -115,9 +115,9 @@ while block < 2
       quit 1
     end
     let read = level gt vnominal / 2
+    echo "access $&access, row $&row: read $&read, written $&expected"
     if read ne expected
       let errors = errors + 1
-      echo "access $&access, row $&row: read $&read, written $&expected"
     end
     let row = row + 1
   end

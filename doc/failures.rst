@@ -75,3 +75,15 @@ was 0.96 mV at ss and fs and 0.61 mV at sf, against 0.5 mV. ``sae`` now ends
 at e5, together with the auto-zero closing, because the SR latch holds the
 decision until ``data_out`` loads at e0. The residue fell to 0.11 mV at ss and
 0.04 mV at sf.
+
+Reset released inside the removal window at slow and cold
+---------------------------------------------------------
+
+To save the clock power of the reset-release register (2.8 uA at tt in the
+read testbench), we tried releasing the phase registers straight from
+``rst_n``, with ``rst_n`` rising 0.2 ns after the first e0. At ss, -40 C the
+release fell inside the removal window of ``dfrtp_1``, so the counter already
+advanced at e0. Every phase moved by one cycle, and the column read the
+inverse of each written bit (32 errors of 32). The reset-release register is
+kept, because it makes the release independent of when the host drops
+``rst_n``.

@@ -1,0 +1,253 @@
+Design review
+=============
+
+The plan of cansense was reviewed once before any design work, by reading
+and by hand calculation from the kit's files, with no simulation. A second
+reading of the plan later added three cases on rail bounce and on the gain
+reached at sense enable. Every case that held was fixed in the plan, the
+circuit or a testbench, and no limit of the specification was eased. The
+runs that cover findings 7, 9 and 10 come with parts that are not built yet. The design has since
+moved away from the plan in a few places, and each of those changes is
+listed in the last table with the failing case that forced it.
+
+Each figure below is from the schematic view (leaf cells from xschem, kit
+models, estimated wire loads) unless it says otherwise. "CI" means the run of
+``.ci/run`` on a clean clone on 2026-12-25, which ran ``signoff run
+signoff/cansense.toml`` whole. "Sim" means one ``signoff sim
+signoff/cansense.toml BENCH --corner CORNER`` run of the design as committed.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - result
+   * - 1
+     - The supply current did not add up. The sequencer alone came to 51 uA
+       to 64 uA at tt, the inverters sit at their trip point almost all of
+       the time, and a 2.5 ns wordline costs about 20 uA of bitline restore.
+       The total was 119 uA to 140 uA against 120 uA.
+     - fatal
+     - Read wordline from e3 to e4. Inputs held in latches opened by a
+       phase, no clock gate. Inverters budgeted at full duty.
+     - read bench at tt, with the sequencer, the column and the sense core
+       on separate supplies
+     - CI: 119.9 uA in all, sequencer 73.2 uA, column 7.5 uA, sense core
+       39.2 uA. The row is met with 0.05 uA to spare. The sequencer is 25 uA
+       over its budget lines (40 uA and 8 uA of phase drivers) and the sense
+       core 6 uA over (28 uA and 5 uA), so the 25 uA margin of the plan is
+       used up. See change E below.
+   * - 2
+     - Auto-zero could not settle in 2.5 ns at ss, 1.62 V, -40 C. A start
+       100 mV from the trip point left 5 mV to 20 mV against 0.5 mV.
+     - fatal
+     - Auto-zero closes at e5 and opens at e2, a 6.25 ns window.
+     - startup bench from both rails with the sequencer's auto-zero window,
+       every corner
+     - CI: worst residue 0.112 mV at ss and 0.038 mV at sf, both at -40 C,
+       against 0.5 mV.
+   * - 3
+     - A write released auto-zero while one bitline sat at 0 V, so the
+       floating inverter input was lifted to about 2.2 V at ss and 2.4 V at
+       ff, and the next auto-zero started 1.4 V away.
+     - serious
+     - Auto-zero held closed through every write and open only from e2 to
+       e5 of a read.
+     - column bench at every corner, printing the extremes of both preamp
+       inputs over writes and reads of the same bitline pair
+     - CI: lowest input -0.181 V (sf), highest input 0.841 V under vdd +
+       0.3 V (fs). Both stay within 0.3 V of the rails at every corner.
+   * - 4
+     - A logic-rule cell carries about 120 uA at tt, so a 2.5 ns wordline
+       discharges the bitline fully and the falling side's preamp input
+       heads for -0.6 V.
+     - serious
+     - Read wordline from e3 to e4, and the cell sized down (access device
+       0.42 um / 1.0 um) for 40 uA to 60 uA at tt.
+     - cell bench, and read bench printing the bitline minimum and the
+       split at sense enable, every corner
+     - Sim cell: read current 47.5 uA at tt, 39.6 uA at ss and 50.1 uA at
+       sf. CI: bitline minimum 1.41 V at tt (a swing of 0.39 V), 1.31 V at ss
+       and 1.54 V at ff. Split at sense enable 351 mV at tt, 265 mV at ss,
+       410 mV at ff, 354 mV at sf and 184 mV at fs.
+   * - 5
+     - The offset budget assumed k = 0.85 and 0.5 mV of injection. The
+       gates load the auto-zero node, so k is 0.77 to 0.83, and transmission
+       gates inject 1 mV to 1.6 mV sigma at 125 C. The root sum reached
+       2.1 mV to 2.75 mV.
+     - serious
+     - lvt nfet switches with half-size dummies. Long-channel inverters for
+       A of 15 or more. Budget at A k = 12.
+     - offset bench (30 fixed-seed samples at tt and ss, 1.62 V, -40 C and
+       125 C) and preamp bench (k, A) at every corner
+     - CI: offset sigma 1.00 mV (tt, -40 C), 1.34 mV (tt, 125 C), 1.12 mV
+       (ss, -40 C) and 1.32 mV (ss, 125 C), against 2.5 mV. k = 0.78 at tt
+       and 0.81 at ss. DC gain A = 37 at tt and 47 at ss.
+   * - 6
+     - The paper's conformal model gives a quarter of the lateral
+       capacitance of a SKY130 comb and near-zero plate capacitance, so a
+       comb sized by it would extract at 190 fF to 245 fF.
+     - serious
+     - Paper mode kept for its Table III test. A SKY130 stack mode with
+       embedded permittivity, a sidewall term and plate-to-substrate
+       capacitance, compared with Magic on generated combs.
+     - tcltest suite in ``calc/tests``, and ``make combs`` (Magic
+       extraction of N = 16, 32 and 48)
+     - Table III within 0.2%. Stack mode within 3.0% of Magic on Cs and
+       6.1% low on each plate, so no fitted correction was needed. The
+       design comb (N = 32) is 54.5 fF by the calculator and 53.4 fF by
+       Magic. The full table is in the finger capacitor note.
+   * - 7
+     - The plate-match row would compare plate nets that differ by the
+       inverter hookup, about 10% of a 3 fF plate.
+     - serious
+     - Each whole plate net is measured, and the bitline-side plate gets a
+       mirrored dummy hookup.
+     - plates bench on the extracted core, with a planted layout fault that
+       drops the dummy hookup
+     - Not built yet. The core is not drawn, and the row, the bench and the
+       fault stand in ``signoff/pending``.
+   * - 8
+     - A column of about 1,000 MOSFETs over 640 ns may take 5 to 30 minutes
+       a run, and all benches come to about 130 core-minutes.
+     - serious
+     - The column is timed at ss on its first landing, with a d_cosim
+       fallback for the sequencer if one run exceeds 12 minutes.
+     - wall time of one column run at ss and of the whole CI
+     - Sim column at ss, with one other column run beside it: 634 s.
+       CI on a clean clone, 8 cores: 1161 s in all, 1156 s of it in the
+       benches, with each column run taking about 15 minutes beside the
+       other runs. The d_cosim fallback is not needed.
+   * - 9
+     - The SR latch has no reset, and ``data_out`` was loaded after every
+       access, so a write could pass on an unknown latch state.
+     - minor
+     - ``data_out`` is loaded only at the e0 after a read.
+     - Icarus reset test with ``sa_q`` unknown until the first sense
+     - The sequencer loads ``data_out`` only after reads. The reset test is
+       not built yet and stands in ``signoff/pending``.
+   * - 10
+     - A falling-edge register fed through decode logic misses the 1.25 ns
+       half cycle at the slow Liberty corner.
+     - minor
+     - The falling-edge register toggles on its own output.
+     - flow slack at the slow corner
+     - The sequencer's ``half`` register feeds only itself. The flow script
+       is not built yet and stands in ``signoff/pending``.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - #
+     - failing case
+     - fix
+     - covering run
+     - result
+   * - 11
+     - At e4 the bitlines float with nearly all their capacitance to vss.
+       A 100 mV ground step lifts both inverter inputs by about 78 mV, and
+       the inverters amplify that common mode by A, which can pull both
+       StrongARM inputs below threshold before the decision. A bounce bench
+       with bitline sources on a quiet ground would not show it.
+     - The bounce bench refers its 1 kohm bitline sources to the bounced
+       vss, loads the bitlines with the cell load and the precharge, and
+       requires a correct decision on a 30 mV split in both polarities
+       before e5. The StrongARM input pair is PMOS (change A below).
+     - project row ``bounce_split_30mv``, every corner
+     - CI: resolved in both polarities at all five corners.
+   * - 12
+     - Without mismatch the two halves of the bounce bench are identical,
+       so its threshold shift is near zero whatever the supply sensitivity
+       of the inverters. About 4 mV at one sigma was estimated at ss,
+       -40 C.
+     - A project row runs the bounce bench with fixed-seed mismatch and
+       holds the worst shift of any sample to 3 mV.
+     - project row ``bounce_error_mismatch``, 10 samples at tt and at ss
+     - CI: worst shift 1.18 mV (ss, sample 6), 0.50 mV at tt, against
+       3 mV. The stretch of 1 mV is missed at ss by three samples of ten
+       (1.06 mV to 1.18 mV). The nominal row is 0.21 mV at worst (ss).
+   * - 13
+     - The offset budget divides by the DC gain, but with an output time
+       constant near 1.8 ns the preamp reaches a gain of about 7.5 by sense
+       enable, 1.25 ns after a step at e3. A bench that lets the split
+       settle would report half the true offset.
+     - Every sense bench (offset, split, bounce, preamp, startup) uses the
+       column's phase timing: auto-zero opens at e2, the split is applied
+       at e3 and sense enable rises at e4. The gain reached at sense enable
+       is held as a row and the budget uses it.
+     - project row ``preamp_gain_at_sense`` (bitline to preamp output,
+       1.25 ns after a step at e3), every corner
+     - CI: k A at sense enable 17.7 at tt, 12.8 at ss, 14.9 at ff, 14.5 at
+       sf and 12.08 at fs, against 12. At fs the offset budget comes to
+       1.35 mV, and the measured offset sigma is 1.34 mV at worst.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - #
+     - failing case
+     - change
+     - covering run
+     - result
+   * - A
+     - The NMOS-input StrongARM froze half regenerated at ss, -40 C, where
+       injection, kickback and the common-mode drop under bounce left its
+       inputs near 0.6 V. The bounce error was 22 mV at ss.
+     - PMOS lvt input pair, which gains overdrive as the preamp outputs
+       fall.
+     - bounce bench, every corner, and the project rows 11 and 12
+     - CI: bounce error 0.21 mV at worst (ss) against 3 mV.
+   * - B
+     - With sense enable held until e0 of the next access, the StrongARM
+       reset kicked the preamp outputs inside the auto-zero window. The
+       start-up residue was 0.96 mV at ss and fs.
+     - Sense enable falls at e5, together with the closing of auto-zero.
+       The SR latch holds the decision until ``data_out`` loads at e0.
+     - startup bench and column bench, every corner
+     - CI: residue 0.112 mV at worst. The column reads with no error at
+       all five corners.
+   * - C
+     - With the trip point near vdd / 2, the NMOS feedback switch was nearly
+       off at fs, 1.62 V, 125 C, and the start-up residue reached 70 mV.
+     - The inverter NMOS is the stronger device, so the trip point sits near
+       0.45 vdd, and the switch has two fingers.
+     - azloop and startup benches, every corner
+     - CI: phase margin 85.7 degrees at worst (fs), unity-gain frequency
+       0.29 GHz there. Residue 0.002 mV at fs.
+   * - D
+     - The wordline rose after sense enable at ss, because synthesis put
+       the e3 edge through a deep shared decoder. The split at sense enable
+       was about 0 mV at ss and sf.
+     - The e3 and e4 edges go through kit gates placed in the RTL
+       (``pre_n``, ``sae``, group enables and wordline drivers), with the
+       row selected from e2.
+     - read bench, every corner
+     - CI: split at sense enable 265 mV at ss and 354 mV at sf.
+   * - E
+     - The sequencer has five registers clocked every cycle where the plan
+       budgets three, and the inverters draw 17.5 uA each at tt where the
+       plan budgets 14 uA. The supply current at tt is 119.9 uA against
+       120 uA.
+     - None yet. Dropping the reset-release register saved 2.8 uA but moved
+       the phases by a cycle at ss (see the design failures), so it stays.
+       The inverter current stays too, because the gain at sense enable is
+       12.08 at fs against 12.
+     - read bench at tt
+     - CI: 119.9 uA. The row is met with no margin, and the extracted core
+       will add wiring capacitance to the sense core and its drivers, so
+       this is the row most at risk when the core is drawn.
