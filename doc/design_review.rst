@@ -71,10 +71,11 @@ Findings on the plan
      - serious
      - Read wordline from e3 to e4, and the cell sized down (access device
        0.42 um / 1.0 um) for 40 uA to 60 uA at tt.
-     - cell bench, and read bench printing the bitline minimum and the
+     - project rows ``cell_read_current_tt`` and ``cell_read_current_cold``
+       (cell bench), and read bench printing the bitline minimum and the
        split at sense enable, every corner
-     - Sim cell: read current 47.5 uA at tt, 39.6 uA at ss and 50.1 uA at
-       sf. CI: bitline minimum 1.41 V at tt (a swing of 0.39 V), 1.31 V at ss
+     - CI: cell read current 47.5 uA at tt, 39.6 uA at ss and 50.1 uA at
+       sf. Bitline minimum 1.41 V at tt (a swing of 0.39 V), 1.31 V at ss
        and 1.54 V at ff. Split at sense enable 351 mV at tt, 265 mV at ss,
        410 mV at ff, 354 mV at sf and 184 mV at fs.
    * - 5

@@ -61,9 +61,10 @@ review.
 | highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.84 V | fs | CI |
 | 30 mV split under 100 mV bounce, both polarities, before e5 | resolved | resolved | all five | CI |
 | bounce error, 10 fixed-seed mismatch samples | 3 mV | 1.18 mV | ss | CI |
+| read current of one cell | 40 uA to 60 uA | 47.5 uA | tt | CI |
+| read current of one cell, slow NMOS and cold | at least 15 uA | 39.6 uA | ss | CI |
 
-The read current of one cell is 47.5 uA at tt, 39.6 uA at ss and 50.1 uA at
-sf (sim cell). The supply current at tt splits into 73.2 uA for the
+The supply current at tt splits into 73.2 uA for the
 sequencer, 7.5 uA for the column and 39.2 uA for the sense core (CI). The
 supply current row is met with no margin, and the design review record says
 where the current goes over the plan. The design review record holds the case behind each project row and
