@@ -123,8 +123,8 @@ Findings on the plan
        fallback for the sequencer if one run exceeds 12 minutes.
      - wall time of one column run at ss and of the whole CI
      - Sim column at ss, with one other column run beside it: 634 s.
-       CI on a clean clone, 8 cores: 1161 s in all, 1156 s of it in the
-       benches, with each column run taking about 15 minutes beside the
+       CI on a clean clone, 8 cores: 1055 s in all, 1052 s of it in the
+       benches, with each column run taking about 14 minutes beside the
        other runs. The d_cosim fallback is not needed.
    * - 9
      - The SR latch has no reset, and ``data_out`` was loaded after every

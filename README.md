@@ -64,11 +64,11 @@ review.
 | read current of one cell | 40 uA to 60 uA | 47.5 uA | tt | CI |
 | read current of one cell, slow NMOS and cold | at least 15 uA | 39.6 uA | ss | CI |
 
-The supply current at tt splits into 73.2 uA for the
-sequencer, 7.5 uA for the column and 39.2 uA for the sense core (CI). The
-supply current row is met with no margin, and the design review record says
-where the current goes over the plan. The design review record holds the case behind each project row and
-the figures that cover it.
+The supply current at tt splits into 73.2 uA for the sequencer, 7.5 uA for
+the column and 39.2 uA for the sense core (CI). The supply current row is met
+with no margin, and the design review record says where the current goes over
+the plan. That record also holds the case behind each project row and the
+figures that cover it.
 
 ## Ports
 
@@ -110,11 +110,11 @@ missing and runs `make test`.
 
 One column run at ss took 634 s with one other column run beside it (sim
 column, ss), under the 12 minutes past which the plan would drive the
-sequencer state through d_cosim. The whole
-CI on a clean clone with 8 cores took CI_TIME, with the benches running side
-by side. In that run each column corner took about 15 minutes, each read run
-3 to 4 minutes, each bounce run about a minute, each offset sample 10 s to
-15 s, and the split, azloop, startup, preamp and cell benches a few seconds.
+sequencer state through d_cosim. The whole CI on a clean clone with 8 cores
+took 1055 s, with the benches running side by side. In that run each column
+corner took about 14 minutes, each read run 3 to 4.5 minutes, each bounce run
+about a minute, each offset sample 10 s to 15 s, and the split, azloop,
+startup, preamp and cell benches a few seconds.
 
 ## Layout of the repository
 
