@@ -7,7 +7,7 @@ vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 
 * WORDLINE
-* The kit inverter gives the wordline a real edge and the cell's own driver strength.
+* A kit inverter drives the wordline, so it rises with a real edge.
 vwl wl_in 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0)
 xwl wl_in vss vss vdd vdd wl sky130_fd_sc_hd__inv_2
 
