@@ -10,9 +10,9 @@ LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_lat
 CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test combs column test clean
+.PHONY: all cells calc-test combs layout column test clean
 
-all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice
+all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
 cells: $(CELL_NETLISTS)
 
@@ -40,6 +40,23 @@ combs: $(BUILD)/spice/finger_cap.spice
 # One file holds the core and its children, because signoff lists the core as one cell.
 $(BUILD)/cells/sense_core.spice: spice/sense_core.spice $(BUILD)/cells/preamp.spice $(BUILD)/cells/strongarm.spice $(BUILD)/spice/finger_cap.spice
 	cat $^ > $@
+
+# DRAWN CORE
+# Magic writes its device cells beside the layout, so every run starts in an empty folder.
+$(BUILD)/layout/sense_core.gds: layout/sense_core.tcl layout/comb.tcl calc/design.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sense_core.tcl < /dev/null > draw.log 2>&1 \
+	  || { cat draw.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no sense_core.gds"; exit 1; }
+
+# The extraction supplies the finger capacitors and the wiring, so the LVS
+# schematic leaves out their models and the estimated wire loads.
+$(BUILD)/lvs/sense_core.spice: spice/sense_core.spice $(BUILD)/cells/preamp.spice $(BUILD)/cells/strongarm.spice
+	@mkdir -p $(@D)
+	{ grep -v '^cwire' spice/sense_core.spice; grep -v '^xc[lr] ' $(BUILD)/cells/preamp.spice; cat $(BUILD)/cells/strongarm.spice; } > $@.tmp
+	mv $@.tmp $@
+
+layout: $(BUILD)/layout/sense_core.gds $(BUILD)/lvs/sense_core.spice
 
 # SEQUENCER
 $(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.tcl

@@ -5,17 +5,21 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS input pair: lvt, 4 / 0.35 um, about 13 mV sigma for the pair
+T {PMOS input pair: lvt, 6 / 0.35 um, about 11 mV sigma for the pair
 before the preamplifier gain divides it. The preamplifier outputs sit
 at the inverter trip point and fall under ground bounce, which only
 raises this pair's overdrive. An NMOS pair starves there at ss cold.} 60 -960 0 0 0.25 0.25 {}
 T {Kickback dummies: the tail rising at evaluation lifts the
 inputs through the input pair. These pull them back down
-as sae_n falls, and scale with the pair across corners.} 900 -960 0 0 0.25 0.25 {}
+as sae_n falls, and scale with the pair across corners.
+Clock inverter, tail and pair are sized for the drawn core,
+whose wiring more than doubled the decision time at ss cold.} 900 -960 0 0 0.25 0.25 {}
 T {Output buffers: three inverters.
 The SR latch loads its inputs according to its state, and
 through a single inverter that shifted a slowly resolving
 decision by up to 1 mV under bounce at ss cold.
+Each inverter is skewed toward the edge of a decision
+(strong NMOS, PMOS, NMOS), and the reset edge is slow.
 latr rising means inl above inr, so outl_n falls.} 1500 -960 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 -800 0 0 {name=p1 lab=inl}
 C {devices/ipin.sym} 60 -770 0 0 {name=p2 lab=inr}
@@ -25,7 +29,7 @@ C {devices/opin.sym} 60 -680 0 0 {name=p5 lab=outr_n}
 C {devices/iopin.sym} 60 -650 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 60 -620 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MCKP
-W=1.68
+W=4
 L=0.15
 nf=1
 mult=1
@@ -43,7 +47,7 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=lMCKPg lab=sae}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=lMCKPb lab=sae_n}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=lMCKPw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MCKN
-W=0.84
+W=2
 L=0.15
 nf=1
 mult=1
@@ -61,7 +65,7 @@ C {devices/lab_pin.sym} 280 -250 0 0 {name=lMCKNg lab=sae}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=lMCKNb lab=vss}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=lMCKNw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MT
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -79,7 +83,7 @@ C {devices/lab_pin.sym} 680 -700 0 0 {name=lMTg lab=sae_n}
 C {devices/lab_pin.sym} 720 -670 0 1 {name=lMTb lab=tail}
 C {devices/lab_pin.sym} 720 -700 0 1 {name=lMTw lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -550 0 0 {name=MI1
-W=4
+W=6
 L=0.35
 nf=1
 mult=1
@@ -97,7 +101,7 @@ C {devices/lab_pin.sym} 530 -550 0 0 {name=lMI1g lab=inl}
 C {devices/lab_pin.sym} 570 -520 0 1 {name=lMI1b lab=p}
 C {devices/lab_pin.sym} 570 -550 0 1 {name=lMI1w lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -550 0 0 {name=MI2
-W=4
+W=6
 L=0.35
 nf=1
 mult=1
@@ -259,7 +263,7 @@ C {devices/lab_pin.sym} 1030 -250 0 0 {name=lMR4g lab=sae_n}
 C {devices/lab_pin.sym} 1070 -220 0 1 {name=lMR4b lab=vss}
 C {devices/lab_pin.sym} 1070 -250 0 1 {name=lMR4w lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -700 0 0 {name=MK1
-W=0.42
+W=0.63
 L=0.35
 nf=1
 mult=1
@@ -277,7 +281,7 @@ C {devices/lab_pin.sym} 1030 -700 0 0 {name=lMK1g lab=sae_n}
 C {devices/lab_pin.sym} 1070 -670 0 1 {name=lMK1b lab=inl}
 C {devices/lab_pin.sym} 1070 -700 0 1 {name=lMK1w lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -700 0 0 {name=MK2
-W=0.42
+W=0.63
 L=0.35
 nf=1
 mult=1
@@ -295,7 +299,7 @@ C {devices/lab_pin.sym} 1230 -700 0 0 {name=lMK2g lab=sae_n}
 C {devices/lab_pin.sym} 1270 -670 0 1 {name=lMK2b lab=inr}
 C {devices/lab_pin.sym} 1270 -700 0 1 {name=lMK2w lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MBL1P
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -313,7 +317,7 @@ C {devices/lab_pin.sym} 1480 -400 0 0 {name=lMBL1Pg lab=latr}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=lMBL1Pb lab=bufl1}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=lMBL1Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MBL1N
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -331,7 +335,7 @@ C {devices/lab_pin.sym} 1480 -250 0 0 {name=lMBL1Ng lab=latr}
 C {devices/lab_pin.sym} 1520 -220 0 1 {name=lMBL1Nb lab=vss}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=lMBL1Nw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MBL2P
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -385,7 +389,7 @@ C {devices/lab_pin.sym} 1880 -400 0 0 {name=lMBL3Pg lab=bufl2}
 C {devices/lab_pin.sym} 1920 -370 0 1 {name=lMBL3Pb lab=outl_n}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=lMBL3Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MBL3N
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -403,7 +407,7 @@ C {devices/lab_pin.sym} 1880 -250 0 0 {name=lMBL3Ng lab=bufl2}
 C {devices/lab_pin.sym} 1920 -220 0 1 {name=lMBL3Nb lab=vss}
 C {devices/lab_pin.sym} 1920 -250 0 1 {name=lMBL3Nw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MBR1P
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -421,7 +425,7 @@ C {devices/lab_pin.sym} 1480 -100 0 0 {name=lMBR1Pg lab=latl}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=lMBR1Pb lab=bufr1}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=lMBR1Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MBR1N
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -439,7 +443,7 @@ C {devices/lab_pin.sym} 1480 50 0 0 {name=lMBR1Ng lab=latl}
 C {devices/lab_pin.sym} 1520 80 0 1 {name=lMBR1Nb lab=vss}
 C {devices/lab_pin.sym} 1520 50 0 1 {name=lMBR1Nw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MBR2P
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -493,7 +497,7 @@ C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBR3Pg lab=bufr2}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBR3Pb lab=outr_n}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBR3Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MBR3N
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1

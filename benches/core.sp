@@ -1,0 +1,91 @@
+Sense core alone reading a 30 mV bitline split set through 1 kohm, both polarities
+
+.param split=30m latch_q=0
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
+
+* SUPPLY
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* PHASE DRIVERS
+* Auto-zero is closed from the operating point, standing in for the previous e5.
+vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
+vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
+vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
+xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
+xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
+
+* BITLINES
+* The wordline stays low, so the bench sources set the split and no cell is read.
+vbl bl_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
+vblb blb_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+rbl bl_src bl 1k
+rblb blb_src blb 1k
+* Kit MIM capacitors stand for the bitline, about 150 fF each.
+xcbl bl vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xcblb blb vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+
+* SENSE CORE AND LATCH
+* The set-reset latch is built from kit NAND gates, so the core is the only cell of the project here.
+xdut bl blb az az_n sae s_n r_n vdd vss sense_core
+xnand_q s_n q_n vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+xnand_qn r_n q vss vss vdd vdd q_n sky130_fd_sc_hd__nand2_1
+
+* Each read starts from the opposite data, so the latch must flip.
+.ic v(q)={latch_q*vdd} v(q_n)={(1-latch_q)*vdd}
+
+.control
+set num_threads=1
+save vdd v(sae) v(s_n) v(r_n) v(q)
+
+* A read counts when the StrongARM outputs are more than half a supply apart the right way
+* 0.1 ns before e5, and the latch has flipped past half supply by e6, well before data_out
+* is loaded at e0.
+
+* READ OF 1
+* Each check is preset to the failing value, which is what a failed measure leaves behind.
+let ok_one = 0
+let delay_one = 0
+alterparam split = 30m
+alterparam latch_q = 0
+reset
+tran 5p 11.25n
+let half = v(vdd)[0] / 2
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran s_fall when v(s_n)=$&half fall=1
+meas tran q_end find v(q) at=11.2n
+meas tran s_end find v(s_n) at=9.9n
+meas tran r_end find v(r_n) at=9.9n
+let ok_one = (q_end gt half) and (r_end - s_end gt half)
+let delay_one = s_fall - sae_rise
+destroy all
+
+* READ OF 0
+let ok_zero = 0
+let delay_zero = 0
+alterparam split = -30m
+alterparam latch_q = 1
+reset
+tran 5p 11.25n
+let half = v(vdd)[0] / 2
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran r_fall when v(r_n)=$&half fall=1
+meas tran q_end find v(q) at=11.2n
+meas tran s_end find v(s_n) at=9.9n
+meas tran r_end find v(r_n) at=9.9n
+let ok_zero = (q_end lt half) and (s_end - r_end gt half)
+let delay_zero = r_fall - sae_rise
+destroy all
+
+let read_ok = ok_one and ok_zero
+echo "read_ok = $&read_ok"
+
+* SENSE TIME
+* From sae at half supply to the falling StrongARM output at half supply, worse polarity.
+if (delay_one gt 0) and (delay_zero gt 0)
+  let resolve_ns = 1e9 * max(delay_one, delay_zero)
+  echo "resolve_ns = $&resolve_ns"
+end
+.endc
+.end
