@@ -10,7 +10,7 @@ LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_lat
 CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test combs layout column test clean
+.PHONY: all cells calc-test bench-test combs layout column test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -32,6 +32,9 @@ $(BUILD)/spice/finger_cap.spice: calc/fingercap.tcl calc/design.tcl calc/pimodel
 
 calc-test:
 	tclsh calc/tests/all.tcl
+
+bench-test:
+	tclsh calc/tests/all.tcl -testdir $(CURDIR)/benches/tests
 
 combs: $(BUILD)/spice/finger_cap.spice
 	tclsh layout/combs.tcl $(BUILD)/combs
@@ -69,7 +72,7 @@ column: all
 	@status=0; signoff sim signoff/cansense.toml column --corner tt --out $(BUILD)/column || status=1; \
 	grep -h '^access' $(BUILD)/column/spec/column/tt/run.log || status=1; exit $$status
 
-test: all calc-test
+test: all calc-test bench-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -35,57 +35,5 @@ xnand_qn r_n q vss vss vdd vdd q_n sky130_fd_sc_hd__nand2_1
 * Each read starts from the opposite data, so the latch must flip.
 .ic v(q)={latch_q*vdd} v(q_n)={(1-latch_q)*vdd}
 
-.control
-set num_threads=1
-save vdd v(sae) v(s_n) v(r_n) v(q)
-
-* A read counts when the StrongARM outputs are more than half a supply apart the right way
-* 0.1 ns before e5, and the latch has flipped past half supply by e6, well before data_out
-* is loaded at e0.
-
-* READ OF 1
-* Each check is preset to the failing value, which is what a failed measure leaves behind.
-let ok_one = 0
-let delay_one = 0
-alterparam split = 30m
-alterparam latch_q = 0
-reset
-tran 5p 11.25n
-let half = v(vdd)[0] / 2
-meas tran sae_rise when v(sae)=$&half rise=1
-meas tran s_fall when v(s_n)=$&half fall=1
-meas tran q_end find v(q) at=11.2n
-meas tran s_end find v(s_n) at=9.9n
-meas tran r_end find v(r_n) at=9.9n
-let ok_one = (q_end gt half) and (r_end - s_end gt half)
-let delay_one = s_fall - sae_rise
-destroy all
-
-* READ OF 0
-let ok_zero = 0
-let delay_zero = 0
-alterparam split = -30m
-alterparam latch_q = 1
-reset
-tran 5p 11.25n
-let half = v(vdd)[0] / 2
-meas tran sae_rise when v(sae)=$&half rise=1
-meas tran r_fall when v(r_n)=$&half fall=1
-meas tran q_end find v(q) at=11.2n
-meas tran s_end find v(s_n) at=9.9n
-meas tran r_end find v(r_n) at=9.9n
-let ok_zero = (q_end lt half) and (s_end - r_end gt half)
-let delay_zero = r_fall - sae_rise
-destroy all
-
-let read_ok = ok_one and ok_zero
-echo "read_ok = $&read_ok"
-
-* SENSE TIME
-* From sae at half supply to the falling StrongARM output at half supply, worse polarity.
-if (delay_one gt 0) and (delay_zero gt 0)
-  let resolve_ns = 1e9 * max(delay_one, delay_zero)
-  echo "resolve_ns = $&resolve_ns"
-end
-.endc
+.include benches/split_read.inc
 .end

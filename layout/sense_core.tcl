@@ -6,6 +6,7 @@ namespace eval core {
     variable trackWidth 0.26
     variable stubWidth 0.23   ;# the width of the generator's own contact strips
     variable spineWidth 0.4
+    variable dummyTrim 0.4    ;# um taken off the reflected spine, set from the plates bench
     variable gap 0.45         ;# between device outlines in a row
     variable cells {}
     variable terminals {}
@@ -248,8 +249,8 @@ proc core::route {spines} {
         set track $trackY($index,$key)
         set bottom [expr {min($y, $track)}]
         set top [expr {max($y, $track)}]
-        paintNet $net metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        lappend stubs [list $net [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
+        rect metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        lappend stubs [list $net [expr {$x - $half}] $bottom [expr {$x + $half}] $top $track]
         via1 $net $x $track
         dict lappend reach "$index $key" $x
     }
@@ -433,7 +434,7 @@ proc core::draw {} {
         lappend both $net $x [mirrorNet $net] [expr {-$x}]
     }
     set spans [route $both]
-    dummyHookup $combHeight
+    dummyHookup $combHeight $::core::dummyTrim
     foreach index {1 2 3 4} {
         wells $index
     }
@@ -442,16 +443,35 @@ proc core::draw {} {
 
 # DUMMY HOOKUP
 # The bitline-side plate gets the inverter-side plate's own wiring, from its
-# strap to its spine and tracks, reflected about the comb's middle, so that
-# its capacitance to ground grows as the other plate's does (finding 7 of the
-# plan's design review). The devices' own poly and contacts are not copied.
-proc core::dummyHookup {combHeight} {
+# strap to its spine, tracks and metal1 drops, reflected about the comb's
+# middle, so that its capacitance to ground grows as the other plate's does
+# (finding 7 of the plan's design review). The devices' own poly and
+# contacts are not copied. The inverter side's drops end among device strips
+# and couple to outl, inr and vdd, where the reflection sees only substrate,
+# so each reflected drop is shorter by trim at its free end.
+proc core::dummyHookup {combHeight trim} {
     variable wiring
+    variable stubs
     set axis [expr {$combHeight / 2.0}]
-    foreach {net dummy} {inl bl inr blb} {
+    foreach net {inl inr} {
         foreach shape [dict get $wiring $net] {
             lassign $shape layer left bottom right top
             rect $layer $left [expr {2 * $axis - $top}] $right [expr {2 * $axis - $bottom}]
+        }
+        foreach stub $stubs {
+            lassign $stub name left bottom right top track
+            if {$name ne $net} {
+                continue
+            }
+            set low [expr {2 * $axis - $top}]
+            set high [expr {2 * $axis - $bottom}]
+            set track [expr {2 * $axis - $track}]
+            if {$track <= $low + 0.01} {
+                set high [expr {max($track + 0.16, $high - $trim)}]
+            } else {
+                set low [expr {min($track - 0.16, $low + $trim)}]
+            }
+            rect metal1 $left $low $right $high
         }
     }
 }
@@ -479,21 +499,23 @@ proc core::wells {index} {
 
 # PORTS AND PROBED NETS
 # Ports take the order of the sense_core subcircuit. Labels sit on the left
-# end of a track of the net, and bl and blb on the reflected input track.
-proc core::labels {spans combHeight} {
-    set axis [expr {$combHeight / 2.0}]
+# end of a track of the net, and bl and blb on a metal2 patch over the
+# bitline-side bus of their comb.
+proc core::labels {spans combWidth} {
     set order {bl blb az az_n sae s_n r_n vdd vss}
+    set middle [expr {0.4 + $combWidth / 2.0}]
     foreach {net channel} {
-        bl 0 blb 0 az 1 az_n 1 sae 3 s_n 4 r_n 4 vdd 2 vss 0
+        bl - blb - az 1 az_n 1 sae 3 s_n 4 r_n 4 vdd 2 vss 0
         inl 0 inr 0 outl 0 outr 0
     } {
-        if {[dict exists {bl inl blb inr} $net]} {
-            lassign [dict get $spans "$channel [dict get {bl inl blb inr} $net]"] y left right
-            set y [expr {2 * $axis - $y}]
+        if {$channel eq "-"} {
+            set x [expr {$net eq "bl" ? -$middle : $middle}]
+            set y 0.14
+            rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.28
         } else {
             lassign [dict get $spans "$channel $net"] y left right
+            set x [expr {$left + 0.2}]
         }
-        set x [expr {$left + 0.2}]
         magic::box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
         magic::label $net FreeSans 0.1um 0 0 0 center metal2
         set index [lsearch -exact $order $net]
@@ -510,7 +532,7 @@ proc core::labels {spans combHeight} {
 if {[file tail [lindex $::argv end]] eq "sense_core.tcl"} {
     if {[catch {
         lassign [core::draw] width height top spans
-        core::labels $spans $height
+        core::labels $spans $width
         magic::load sense_core
         magic::writeall force
         magic::gds write sense_core.gds

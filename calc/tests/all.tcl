@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-configure {*}$argv -testdir [file dirname [file normalize [info script]]]
+configure -testdir [file dirname [file normalize [info script]]] {*}$argv
 
 # runAllTests returns without an exit status and resets its counts while
 # printing them, so the counts are kept from the cleanup hook.
