@@ -1,5 +1,5 @@
 namespace eval ::fingercap {
-    namespace export ellipk modulusRatio paper stack lateralPermittivity verticalPermittivity
+    namespace export ellipk modulusRatio paper stack corrected lateralPermittivity verticalPermittivity
     variable pi [expr {acos(-1.0)}]
     variable epsilon0 8.8541878128e-3   ;# fF/um
 
@@ -208,31 +208,117 @@ proc fingercap::CpsCapacitance {W S h er} {
 # SKY130, with a parallel-plate sidewall term for the finger thickness and
 # the plates' capacitance to the substrate below. Lengths in um, results in
 # fF and ohm. G is the end gap (default S) and bus the width of each plate's
-# bus (default 2W).
+# bus (default 2W). The layer is one metal or two adjacent ones
+# ({met1 met2}). On two layers the comb is drawn on both, and each upper
+# finger lies over a lower finger of the other plate, as in the kit's m1m2
+# finger cells. Those cells also have a side rail of the other plate beside
+# each outer finger of the top layer, and rail gives its gap (no rail by
+# default).
 
 proc fingercap::stack {geometry} {
     variable epsilon0
     variable layers
-    Known $geometry {N W S L G bus layer}
+    Known $geometry {N W S L G bus layer rail}
     set count [FingerCount $geometry]
     foreach key {W S L} {
         set $key [Positive $geometry $key]
     }
     set G [expr {[dict exists $geometry G] ? [Positive $geometry G] : $S}]
     set bus [expr {[dict exists $geometry bus] ? [Positive $geometry bus] : 2.0 * $W}]
+    set levels [Levels $geometry]
+
+    # each layer on its own
+    set C3 0.0
+    set CN 0.0
+    set Cend 0.0
+    set conductance 0.0
+    foreach layer $levels {
+        set lateral [lateralPermittivity $layer $S]
+        set t [dict get $layers $layer thickness]
+        lassign [Lateral $count $W $S $L $G $t $lateral] layerC3 layerCN layerEnd
+        set C3 [expr {$C3 + $layerC3}]
+        set CN [expr {$CN + $layerCN}]
+        set Cend [expr {$Cend + $layerEnd}]
+        set conductance [expr {$conductance + 1.0 / [dict get $layers $layer sheet]}]
+    }
+
+    # side rails on the top layer, over the whole finger length
+    set Crail 0.0
+    if {[dict exists $geometry rail]} {
+        set gap [Positive $geometry rail]
+        set top [lindex $levels end]
+        set lateral [lateralPermittivity $top $gap]
+        set t [dict get $layers $top thickness]
+        set perLength [expr {$epsilon0 * $lateral * ([modulusRatio [expr {$W / ($W + $gap)}]] + $t / $gap)}]
+        set Crail [expr {2.0 * $perLength * ($L + $G)}]
+    }
+
+    # upper fingers over the other plate's lower fingers
+    # Only the overlap counts, because the lower neighbours of an upper
+    # finger belong to its own plate.
+    set Cv 0.0
+    if {[llength $levels] == 2} {
+        lassign $levels lower upper
+        set floor [expr {[dict get $layers $lower bottom] + [dict get $layers $lower thickness]}]
+        set ceiling [dict get $layers $upper bottom]
+        set between [verticalPermittivity $ceiling $floor]
+        set Cv [expr {$count * $epsilon0 * $between * $W * $L / ($ceiling - $floor)}]
+    }
+    set Cs [expr {$C3 + $CN + $Cend + $Crail + $Cv}]
+
+    # plates to substrate
+    # The finger pitch is far below the height over the substrate, so the
+    # substrate sees the comb as one plate, on the lowest layer. Its area and
+    # edge capacitance are shared between the plates in proportion to their
+    # fingers.
+    set lowest [lindex $levels 0]
+    set H [dict get $layers $lowest bottom]
+    set t [dict get $layers $lowest thickness]
+    set vertical [verticalPermittivity $H]
+    set width [expr {$count * $W + ($count - 1) * $S}]
+    set height [expr {$L + 2.0 * $G + 2.0 * $bus}]
+    set area [expr {$width * $height}]
+    set edge [expr {$epsilon0 * $vertical * 1.40 * pow($t / $H, 0.222)}]   ;# Sakurai and Tamaru, per edge
+    set ground [expr {$epsilon0 * $vertical * $area / $H + $edge * 2.0 * ($width + $height)}]
+    set fingersA [expr {($count + 1) / 2}]
+    set C1 [expr {$ground * $fingersA / $count}]
+    set C2 [expr {$ground * ($count - $fingersA) / $count}]
+
+    # eq. 14 with the sheet resistance of the layers in parallel
+    set R [expr {4.0 / 3.0 * $L / ($conductance * $count * $W)}]
+
+    return [dict create Cs $Cs C3 $C3 CN $CN Cend $Cend Crail $Crail Cv $Cv C1 $C1 C2 $C2 R $R \
+        width $width height $height area $area \
+        lateralPermittivity [lateralPermittivity [lindex $levels end] $S] verticalPermittivity $vertical]
+}
+
+# One metal or two adjacent ones, lowest first
+proc fingercap::Levels {geometry} {
+    variable layers
     if {![dict exists $geometry layer]} {
         error "fingercap: dimension layer is missing"
     }
-    set layer [dict get $geometry layer]
-    if {![dict exists $layers $layer]} {
-        error "fingercap: layer must be one of [join [dict keys $layers] {, }]: \"$layer\""
+    set levels [dict get $geometry layer]
+    if {[catch {llength $levels}] || [llength $levels] < 1 || [llength $levels] > 2} {
+        error "fingercap: layer must be one metal or two adjacent ones: \"$levels\""
     }
-    set H [dict get $layers $layer bottom]
-    set t [dict get $layers $layer thickness]
-    set lateral [lateralPermittivity $layer $S]
-    set vertical [verticalPermittivity $H]
+    foreach layer $levels {
+        if {![dict exists $layers $layer]} {
+            error "fingercap: layer must be one of [join [dict keys $layers] {, }]: \"$layer\""
+        }
+    }
+    if {[llength $levels] == 2} {
+        set names [dict keys $layers]
+        if {[lsearch -exact $names [lindex $levels 1]] != [lsearch -exact $names [lindex $levels 0]] + 1} {
+            error "fingercap: two layers must be adjacent metals, lowest first: \"$levels\""
+        }
+    }
+    return $levels
+}
 
-    # finger to finger, conformal plus sidewall
+# Finger-to-finger terms of one layer: C3, CN and the open ends
+proc fingercap::Lateral {count W S L G t lateral} {
+    variable epsilon0
     set k1 [expr {$W / ($W + 2.0 * $S)
         * sqrt((1.0 - pow(($W + 2.0 * $S) / (3.0 * $W + 2.0 * $S), 2))
                / (1.0 - pow($W / (3.0 * $W + 2.0 * $S), 2)))}]
@@ -251,27 +337,26 @@ proc fingercap::stack {geometry} {
     set cpw [expr {4.0 * $epsilon0 * $lateral * [modulusRatio [expr {$W / ($W + 2.0 * $S)}]]}]
     set tip [expr {$epsilon0 * $lateral * $t * $W / $G}]
     set Cend [expr {$count * (($W + 2.0 * $S) / 4.0 * $cpw + $tip)}]
-    set Cs [expr {$C3 + $CN + $Cend}]
+    return [list $C3 $CN $Cend]
+}
 
-    # plates to substrate
-    # The finger pitch is far below the height over the substrate, so the
-    # substrate sees the comb as one plate. Its area and edge capacitance
-    # are shared between the plates in proportion to their fingers.
-    set width [expr {$count * $W + ($count - 1) * $S}]
-    set height [expr {$L + 2.0 * $G + 2.0 * $bus}]
-    set area [expr {$width * $height}]
-    set edge [expr {$epsilon0 * $vertical * 1.40 * pow($t / $H, 0.222)}]   ;# Sakurai and Tamaru, per edge
-    set ground [expr {$epsilon0 * $vertical * $area / $H + $edge * 2.0 * ($width + $height)}]
-    set fingersA [expr {($count + 1) / 2}]
-    set C1 [expr {$ground * $fingersA / $count}]
-    set C2 [expr {$ground * ($count - $fingersA) / $count}]
+# SILICON CORRECTION
+# Stack mode, like Magic, reads the coupling of minimum-pitch fingers well
+# above the kit's measured models of its own m1m2 finger cells. Cs is scaled
+# by the mean ratio of the kit's typical model to stack mode over the two
+# plain combs among those cells (layout/combs.tcl prints the comparison).
+# The plates are left as stack mode gives them.
+namespace eval fingercap {
+    variable silicon 0.71
+}
 
-    # eq. 14 with the layer's sheet resistance
-    set R [expr {4.0 / 3.0 * $L * [dict get $layers $layer sheet] / ($count * $W)}]
-
-    return [dict create Cs $Cs C3 $C3 CN $CN Cend $Cend C1 $C1 C2 $C2 R $R \
-        width $width height $height area $area \
-        lateralPermittivity $lateral verticalPermittivity $vertical]
+proc fingercap::corrected {geometry} {
+    variable silicon
+    set result [stack $geometry]
+    foreach key {Cs C3 CN Cend Crail Cv} {
+        dict set result $key [expr {$silicon * [dict get $result $key]}]
+    }
+    return $result
 }
 
 # Liners on both sidewalls in series with the ILD across the gap
@@ -285,18 +370,19 @@ proc fingercap::lateralPermittivity {layer gap} {
     return [expr {$gap / ($liners / $liner + ($gap - $liners) / $ild)}]
 }
 
-# Series combination of the column below the given height
-proc fingercap::verticalPermittivity {height} {
+# Series combination of the column between two heights
+proc fingercap::verticalPermittivity {height {floor 0.0}} {
     variable column
     set base 0.0
     set sum 0.0
     foreach level $column {
         lassign $level top permittivity
         set top [expr {min($top, $height)}]
-        if {$top > $base} {
-            set sum [expr {$sum + ($top - $base) / $permittivity}]
-            set base $top
+        set bottom [expr {max($base, $floor)}]
+        if {$top > $bottom} {
+            set sum [expr {$sum + ($top - $bottom) / $permittivity}]
         }
+        set base [expr {max($base, $top)}]
     }
-    return [expr {$height / $sum}]
+    return [expr {($height - $floor) / $sum}]
 }

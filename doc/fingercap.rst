@@ -1,7 +1,7 @@
 Finger capacitor
 ================
 
-Each preamplifier coupling capacitor is an interdigital comb of 32 fingers on
+Each preamplifier coupling capacitor is an interdigital comb of 48 fingers on
 met2 at minimum width and spacing. Plate a is the bottom bus with the even
 fingers and plate b the top bus with the odd fingers. Because N is even, the
 comb is the same after a half turn, so both plates see the same parasitics to
@@ -21,14 +21,18 @@ generator ``layout/comb.tcl`` draws it (``comb::design``) and
      - bus width
      - layer
      - outline
-   * - 32
+   * - 48
      - 0.14 um
      - 0.14 um
      - 15.0 um
      - 0.14 um
      - 0.28 um
      - met2
-     - 8.82 um x 15.84 um (139.7 um\ :sup:`2`)
+     - 13.30 um x 15.84 um (210.7 um\ :sup:`2`)
+
+The pi model carries the stack mode of the calculator with Cs scaled by 0.71,
+the correction fitted to the kit's measured finger cells below. Magic's
+extraction of the same comb reads about 1.4 times the corrected Cs.
 
 .. list-table:: Pi model of the design comb (``.subckt finger_cap a b vss``)
    :header-rows: 1
@@ -36,23 +40,31 @@ generator ``layout/comb.tcl`` draws it (``comb::design``) and
    * - element
      - nodes
      - stack mode
+     - pi model (corrected)
      - Magic extraction
    * - Cs in series with R
      - a to b
-     - 54.50 fF, 0.558 ohm
-     - 53.35 fF
+     - 82.41 fF, 0.372 ohm
+     - 58.51 fF, 0.372 ohm
+     - 80.88 fF
    * - C1
      - a to vss
-     - 2.159 fF (4.0% of Cs)
-     - 2.299 fF (4.3% of Cs)
+     - 2.971 fF
+     - 2.971 fF
+     - 3.164 fF
    * - C2
      - b to vss
-     - 2.159 fF (4.0% of Cs)
-     - 2.299 fF (4.3% of Cs)
+     - 2.971 fF
+     - 2.971 fF
+     - 3.164 fF
 
-The comb meets the first-cut targets: Cs between 50 fF and 60 fF, an even N,
-and each plate under 5% of Cs to the substrate, by the calculator and by
-Magic. R is the paper's eq. 14 with the DC sheet resistance of met2.
+The comb had 32 fingers (54.5 fF by stack mode) before the comparison with
+the kit. Corrected, that comb is 38.7 fF, and its gain at sense enable at fs
+is 11.26 (``signoff sim`` of the preamp bench at fs with that pi model). With
+48 fingers the corrected Cs lies near the middle of the range that the
+preamplifier allows today (see Cap spread). Each plate is 3.6% of Cs by stack
+mode, 3.9% by Magic and 5.1% of the corrected Cs. R is the paper's eq. 14
+with the DC sheet resistance of met2.
 
 We chose met2 alone after one-off Magic runs of other combs of about the same
 Cs, outside the make targets.
@@ -191,6 +203,15 @@ keeps the paper's conformal terms and changes the rest:
      - none
      - 0.047 ohm/sq
 
+On two adjacent layers (``layer {met1 met2}``) stack mode draws the comb on
+both, with each upper finger over a lower finger of the other plate, as the
+kit's m1m2 finger cells are drawn. The two combs add, and so does a
+parallel-plate term for each overlapping pair across the oxide between the
+layers. The neighbours of an upper finger on the layer below belong to its own
+plate, so the pair has no fringe term of its own. The substrate sees the lower
+comb. The ``rail`` key adds the side rail that those cells place beside each
+outer finger of the top layer, over the finger and its end gap.
+
 Heights, thicknesses and sheet resistances are from the extract section of
 the kit's Magic technology file (``height`` and ``resist`` lines). The oxide
 permittivities are from the metal stack figure of the SkyWater SKY130 PDK
@@ -202,7 +223,7 @@ Comparison with Magic
 ---------------------
 
 ``make combs`` draws three met2 combs of the design's W, S, L, G and bus
-width with N = 16, 32 and 48, checks each with Magic's DRC (zero errors),
+width with N = 24, 48 and 72, checks each with Magic's DRC (zero errors),
 extracts capacitance only (``extract all``, ``ext2spice cthresh 0``) and runs
 both modes of the calculator on the same geometry. For paper mode the oxide
 column stands in for the substrate (h = H, er = 4.18) and the depth of the
@@ -220,47 +241,19 @@ against Magic.
      - Magic
      - paper error
      - stack error
-   * - N = 16
+   * - N = 24
      - Cs
-     - 6.057
-     - 26.592
-     - 25.823
-     - -76.5%
-     - +3.0%
-   * - N = 16
-     - a to substrate
+     - 9.060
+     - 40.547
+     - 39.586
+     - -77.1%
+     - +2.4%
+   * - N = 24
+     - each plate to substrate
      - 0.332
-     - 1.347
-     - 1.434
-     - -76.8%
-     - -6.1%
-   * - N = 16
-     - b to substrate
-     - 0.332
-     - 1.347
-     - 1.434
-     - -76.8%
-     - -6.1%
-   * - N = 32
-     - Cs
-     - 12.063
-     - 54.501
-     - 53.350
-     - -77.4%
-     - +2.2%
-   * - N = 32
-     - a to substrate
-     - 0.332
-     - 2.159
-     - 2.299
-     - -85.5%
-     - -6.1%
-   * - N = 32
-     - b to substrate
-     - 0.332
-     - 2.159
-     - 2.299
-     - -85.5%
+     - 1.753
+     - 1.866
+     - -82.2%
      - -6.1%
    * - N = 48
      - Cs
@@ -270,29 +263,308 @@ against Magic.
      - -77.7%
      - +1.9%
    * - N = 48
-     - a to substrate
+     - each plate to substrate
      - 0.332
      - 2.971
      - 3.164
      - -89.5%
      - -6.1%
-   * - N = 48
-     - b to substrate
+   * - N = 72
+     - Cs
+     - 27.078
+     - 124.273
+     - 122.170
+     - -77.8%
+     - +1.7%
+   * - N = 72
+     - each plate to substrate
      - 0.332
-     - 2.971
-     - 3.164
-     - -89.5%
+     - 4.190
+     - 4.463
+     - -92.6%
      - -6.1%
 
 Paper mode gives less than a quarter of the extracted Cs and a plate
 capacitance that does not grow with N, because it sees only the outer fingers
-and a distant coplanar ground. A comb sized to 55 fF with it would extract at
-about 240 fF. Stack mode is within 3% on Cs and reads the plates 6% low. No
-figure is more than 10% off, so no fitted correction has been added and the
-pi model uses the stack mode as it stands. ``layout/combs.tcl`` fails when a
-stack-mode figure drifts past 10%, so a design outside this family cannot pass
-``make combs`` until a fitted correction is added. The plates extract equal to
-within the printed digits, as the half-turn symmetry requires.
+and a distant coplanar ground. Stack mode is within 2.5% of Magic on Cs and
+reads the plates 6% low, so against Magic it needs no correction.
+``layout/combs.tcl`` fails when a stack-mode figure drifts more than 10% from
+Magic. The two plates extract equal to within the printed digits, as the
+half-turn symmetry requires.
+
+Against the kit's measured finger cells
+---------------------------------------
+
+Magic is not silicon. The kit ships measured SPICE models of its own
+metal-finger (VPP) capacitors beside their Magic layouts, with a cap corner.
+``make combs`` takes the four m1m2 cells without a shield, extracts each with
+Magic from a copy of the kit's layout, and simulates the kit's model of the
+same cell with ngspice at the typical, low and high cap corner (the kit's
+``res_typical__cap_typical``, ``res_low__cap_low`` and ``res_high__cap_high``
+files). A 1 MHz small-signal run gives the capacitance between the two
+terminals and from each to the substrate terminal.
+
+The kit marks each cell as a device, and Magic extracts a device cell as an
+empty subcircuit. The script drops the mark on its copy (``property device
+{}``) so that the wiring is extracted.
+
+Two of the cells are plain combs, drawn the same on met1 and met2 with each
+met2 finger over a met1 finger of the other plate and a side rail 0.17 um
+beside each outer met2 finger. Stack mode describes these two on
+``{met1 met2}`` with the ``rail`` key. The other two are drawn in quadrants
+with crossed met2 fingers, which stack mode does not describe, so they are
+compared with Magic alone.
+
+.. list-table:: The kit's m1m2 finger cells, Cs in fF (``make combs``)
+   :header-rows: 1
+
+   * - cell
+     - kit, typical
+     - kit, low and high corner
+     - Magic
+     - stack mode
+     - corrected
+     - Magic / kit
+     - stack / kit
+     - corrected / kit
+   * - 02p4x04p6, 6 fingers, L 3.67 um
+     - 4.370
+     - 3.059, 5.681
+     - 5.571
+     - 5.968
+     - 4.237
+     - 1.275
+     - 1.366
+     - 0.970
+   * - 04p4x04p6, quadrants
+     - 7.810
+     - 6.053, 9.567
+     - 10.175
+     - none
+     - none
+     - 1.303
+     - none
+     - none
+   * - 08p6x07p8, 28 fingers, L 6.92 um
+     - 35.000
+     - 24.500, 45.500
+     - 48.580
+     - 50.711
+     - 36.005
+     - 1.388
+     - 1.449
+     - 1.029
+   * - 11p5x11p7, quadrants
+     - 74.600
+     - 57.815, 91.385
+     - 97.087
+     - none
+     - none
+     - 1.301
+     - none
+     - none
+
+Magic reads every cell 28% to 39% above the kit's typical model, and stack
+mode, which follows Magic, reads the two plain combs 37% and 45% above it.
+Both are far outside 10%, so the calculator now has a fitted correction.
+``fingercap::corrected`` scales every term of Cs by the mean ratio of the
+kit's typical model to stack mode over the two plain combs, 0.7112, held as
+0.71. Corrected, stack mode is within 3% of the kit on both. The same factor
+reached through Magic, as the kit's ratio to Magic on the cells times Magic's
+ratio to stack mode on the met2 combs (0.98), comes to 0.71 for the larger
+plain comb and 0.75 over all four cells, so the fit holds to about 5% on a
+met2 comb. ``layout/combs.tcl`` fails when the fit moves more than 0.005 from
+the calculator's factor, or when the corrected figure of a plain comb is more
+than 10% off the kit.
+
+Note that the fit is made on m1m2 cells, where about 8% of Cs is the
+overlap between the layers, and applied to a comb on met2 alone. The kit has
+no finger cell on met2 alone.
+
+We left the plates uncorrected. Summed over both terminals, the kit gives
+0.99 fF and 3.30 fF to the substrate for the two plain combs, Magic 1.52 fF
+and 5.37 fF, and stack mode 0.64 fF and 2.73 fF over the comb's own outline.
+The kit's cells carry rails and a ring outside that outline (11% more area on
+the larger comb). Magic reads the plates 1.5 to 1.6 times the kit, while
+stack mode reads them 35% and 17% under it. The two routes to a plate
+correction (0.66 through Magic, 1.21 from stack mode directly) differ by a
+factor of 1.8, so neither is a sound fit. Scaled by 0.66 or 1.21, the
+plates move the gain at sense enable at fs by +1.4% or -0.8% (Cap spread).
+
+Cap spread
+----------
+
+The kit's finger cells spread from 0.7 to 1.3 times their typical value over
+the cap corner. We ran the short sense benches with the finger capacitor at
+0.7, 1.0 and 1.3 times its corrected value, plates scaled with Cs, and once
+more at Magic's figures for the same comb (80.88 fF and 3.164 fF), which an
+extracted core will carry at every corner. Each run used a private copy of the
+configuration whose sense core holds the scaled ``finger_cap`` and is
+otherwise the schematic core (preamplifier inverters pfet_01v8_lvt W 0.8 um
+L 0.5 um and nfet_01v8_lvt W 1.0 um L 0.5 um, switches nfet_01v8_lvt
+W 0.84 um nf 2 L 0.15 um, StrongARM input pair pfet_01v8_lvt W 4 um
+L 0.35 um). Each figure is from the schematic view, one ``signoff sim CONFIG
+BENCH --corner fs`` or ``--corner ss`` run. The gain at sense enable also
+depends on the StrongARM input pair that loads the preamplifier outputs, so
+these figures hold for that pair only.
+
+.. list-table:: Design comb over the cap spread
+   :header-rows: 1
+
+   * - Cs
+     - corner
+     - k
+     - gain at sense (at least 12)
+     - 30 mV split
+     - start-up residue (at most 0.5 mV)
+     - auto-zero phase margin (at least 60 deg)
+   * - 40.96 fF (0.7)
+     - fs
+     - 0.755
+     - **11.42**
+     - resolved
+     - 0.006 mV
+     - 83.0 deg
+   * - 40.96 fF (0.7)
+     - ss
+     - 0.761
+     - 12.20
+     - resolved
+     - 0.007 mV
+     - 86.6 deg
+   * - 58.51 fF (1.0)
+     - fs
+     - 0.805
+     - 12.08
+     - resolved
+     - 0.005 mV
+     - 86.3 deg
+   * - 58.51 fF (1.0)
+     - ss
+     - 0.811
+     - 12.83
+     - resolved
+     - 0.228 mV
+     - 88.7 deg
+   * - 76.06 fF (1.3)
+     - fs
+     - 0.835
+     - 12.46
+     - resolved
+     - 0.123 mV
+     - 88.4 deg
+   * - 76.06 fF (1.3)
+     - ss
+     - 0.840
+     - 13.19
+     - resolved
+     - **1.633 mV**
+     - 90.0 deg
+   * - 80.88 fF (Magic)
+     - fs
+     - 0.850
+     - 12.67
+     - resolved
+     - 0.201 mV
+     - 88.9 deg
+   * - 80.88 fF (Magic)
+     - ss
+     - 0.854
+     - 13.41
+     - resolved
+     - **2.276 mV**
+     - 90.2 deg
+
+Every row holds at the corrected value. Two rows miss at the ends of the
+spread, each on the side that the comb sets:
+
+- The gain at sense enable at fs falls with Cs, because k falls. It needs
+  about 55 fF of Cs with the plates of this comb.
+- The start-up residue at ss grows with Cs, because the inverter settles its
+  input and the comb through its own gm in the 6.25 ns auto-zero window. It
+  needs Cs under about 64 fF.
+
+The two bounds leave a range of 1.16 to 1, while the cap corner alone spans
+1.86 to 1. No finger count closes both, as the sweep below shows (Cs and
+plates from the corrected stack mode, the same benches and corners).
+
+.. list-table:: Finger count against the two bounds
+   :header-rows: 1
+
+   * - N
+     - corrected Cs
+     - gain at sense, fs, 0.7 Cs
+     - gain at sense, fs, 1.0 Cs
+     - residue, ss, 1.0 Cs
+     - residue, ss, 1.3 Cs
+   * - 36
+     - 43.65 fF
+     - 10.73
+     - 11.52
+     - 0.014 mV
+     - 0.180 mV
+   * - 40
+     - 48.60 fF
+     - 11.00
+     - 11.74
+     - 0.042 mV
+     - 0.432 mV
+   * - 44
+     - 53.56 fF
+     - 11.23
+     - 11.92
+     - 0.106 mV
+     - 0.890 mV
+   * - 48
+     - 58.51 fF
+     - 11.42
+     - 12.08
+     - 0.228 mV
+     - 1.633 mV
+   * - 52
+     - 63.47 fF
+     - 11.59
+     - 12.22
+     - 0.439 mV
+     - 2.736 mV
+   * - 56
+     - 68.42 fF
+     - 11.75
+     - 12.33
+     - 0.773 mV
+     - 4.263 mV
+   * - 60
+     - 73.37 fF
+     - 11.88
+     - 12.43
+     - 1.265 mV
+     - 6.263 mV
+   * - 64
+     - 78.33 fF
+     - 12.00
+     - 12.52
+     - 1.952 mV
+     - 8.767 mV
+
+The gain holds at the low corner only from 64 fingers up, and the residue
+holds at the high corner only up to 40 fingers. Of the counts run, only 48
+and 52 meet both rows at the corrected value, and we chose 48, which leaves
+the locked start-up row the wider margin. The plates were also run at 0.66 and 1.21 times
+stack mode. The gain at fs and 0.7 Cs
+then reads 11.58 and 11.33, and the residue at ss and 1.3 Cs 1.48 mV and
+1.74 mV, so the plates change neither verdict.
+
+The comb cannot close the spread by itself. Either the preamplifier must
+settle its auto-zero faster at ss, or reach more gain at sense enable at fs,
+so that the range of Cs between the two bounds grows past 1.86 to 1 (2.0 to 1
+if it must also hold Magic's figure). A wider auto-zero switch does not help
+(the residue at ss and 1.3 Cs rose to 1.99 mV with the switches and dummies
+doubled in a private copy), because the settling is set by the inverter's gm.
+The two misses stay listed as unmet until then.
+
+Note that an extracted core will carry Magic's Cs at every corner, 1.38 times
+the corrected value. With the comb of 48 fingers, the start-up row at ss then
+misses on the extracted core as it does at 1.3 times the corrected value.
 
 Limits of stack mode
 ~~~~~~~~~~~~~~~~~~~~
@@ -343,10 +615,17 @@ covers:
   10%, and the two shunt values of section IV within 2%
 - unequal C1 and C2 for an odd N (C2 = C1/2 in paper mode, the finger ratio
   in stack mode), equal for an even N
-- stack mode within 10% of the Magic figures above for N = 16 and 32
+- stack mode within 10% of the Magic figures above for the met2 combs of 24
+  and 48 fingers and for the kit's two plain m1m2 cells
+- two layers as the sum of both combs and the overlap term, the side rails,
+  the oxide between met1 and met2, and R of two layers in parallel
+- the corrected stack mode within 10% of the kit's typical model of the two
+  plain cells, the factor against the mean ratio of the two, and the plates
+  and R left alone
 - the generator's rectangles for a known comb, the half-turn symmetry of the
   design comb and its outline against the calculator's
-- the pi model's topology, its values, and the design targets
+- the pi model's topology, its corrected values, and the design targets
 - the extraction reader on the netlists in ``tests/cases`` (both node orders,
-  summed parallel capacitors, pF and aF values)
-- a missing or garbled dimension, value or netlist, each of which must fail
+  summed parallel capacitors, pF and aF values, the kit's plate names)
+- a missing or garbled dimension, layer, value or netlist, each of which must
+  fail

@@ -12,6 +12,15 @@ test extract-units "pF, aF and plain values are read as fF" -body {
     list [format %.5f [dict get $result Cs]] [format %.5f [dict get $result Ca]] [format %.5f [dict get $result Cb]]
 } -result {102.27000 5.35681 5.35681}
 
+test extract-kit-names "plates and substrate named as in the kit's cells" -body {
+    set result [combs::readExtraction [file join $cases comb_extract_kit.spice] SUB {C0 C1}]
+    list [format %.4f [dict get $result Cs]] [format %.5f [dict get $result Ca]] [format %.5f [dict get $result Cb]]
+} -result {10.1752 1.79266 0.49134}
+
+test extract-kit-default-names "the kit's plate names are refused under the default names" -body {
+    combs::readExtraction [file join $cases comb_extract_kit.spice]
+} -returnCodes error -match glob -result {*not a plate capacitance*}
+
 test extract-missing-plate "a missing plate capacitance fails" -body {
     combs::readExtraction [file join $cases comb_extract_missing_plate.spice]
 } -returnCodes error -match glob -result {*no capacitance between b and VSUBS*}
