@@ -33,24 +33,24 @@ xlatch s_n r_n q q_n vdd vss sr_latch
 * inverter's transconductance G = Yoi - Yio, so with the switch, the finger capacitor and every
 * load left in place, the return ratio of that transconductance is T = det(Y)/det(Y0) - 1
 * = -Yio G / (Yii Yoo - Yio^2), where Y0 is Y with G removed.
-iin_l 0 xdut.xpre.inl dc 0 ac 0
+iin_l 0 xdut.inl dc 0 ac 0
 iout_l 0 xdut.outl dc 0 ac 0
-iin_r 0 xdut.xpre.inr dc 0 ac 0
+iin_r 0 xdut.inr dc 0 ac 0
 iout_r 0 xdut.outr dc 0 ac 0
 
 .control
 set num_threads=1
-save xdut.xpre.inl xdut.outl xdut.xpre.inr xdut.outr
+save xdut.inl xdut.outl xdut.inr xdut.outr
 
 * LEFT LOOP
 alter iin_l acmag = 1
 ac dec 20 1k 100g
-let z_ii = v(xdut.xpre.inl)
+let z_ii = v(xdut.inl)
 let z_oi = v(xdut.outl)
 alter iin_l acmag = 0
 alter iout_l acmag = 1
 ac dec 20 1k 100g
-let z_io = v(xdut.xpre.inl)
+let z_io = v(xdut.inl)
 let z_oo = v(xdut.outl)
 let z_ii = ac1.z_ii
 let z_oi = ac1.z_oi
@@ -71,12 +71,12 @@ alter iout_l acmag = 0
 * RIGHT LOOP
 alter iin_r acmag = 1
 ac dec 20 1k 100g
-let z_ii = v(xdut.xpre.inr)
+let z_ii = v(xdut.inr)
 let z_oi = v(xdut.outr)
 alter iin_r acmag = 0
 alter iout_r acmag = 1
 ac dec 20 1k 100g
-let z_io = v(xdut.xpre.inr)
+let z_io = v(xdut.inr)
 let z_oo = v(xdut.outr)
 let z_ii = ac3.z_ii
 let z_oi = ac3.z_oi

@@ -1,7 +1,7 @@
 Sense core threshold shift under a supply and ground bounce at sense enable
 
 .param split=0 bounce_dd=0 bounce_ss=0 latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p bounce_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p bounce_edge=200p
 
 * SUPPLY AND BOUNCE
 * Both rails step by the bounce amplitude as sae rises, vdd down and vss up.
@@ -14,7 +14,7 @@ vbounce_ss vss 0 pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce_ss})
 vaz az_in vss pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
 vazn az_n_in vss pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
 vpre pre_in vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in vss pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+vsae sae_in vss pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
 xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
 xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
 xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
@@ -119,15 +119,18 @@ while case lt 4
 
   * A 30 mV split in each polarity, with the latch starting on the other data. A read counts
   * when the StrongARM outputs are more than half the squeezed supply apart the right way
-  * 0.1 ns before e5, and the latch has flipped past half of it by e6, well before data_out
-  * is loaded at e0.
+  * 0.1 ns before sense enable falls at e5, and the latch has flipped past half of it by e6,
+  * well before data_out is loaded at e0. The bisection above ends at 9.9 ns, before that fall.
   let ok_one = 0
   alterparam split = 30m
   alterparam latch_q = 0
   reset
   tran 10p 11.25n
-  meas tran s_sense find v(s_n) at=9.9n
-  meas tran r_sense find v(r_n) at=9.9n
+  let middle_rail = (v(vdd)[0] - dd + ss) / 2
+  meas tran sae_fall when v(sae)=$&middle_rail fall=1
+  let deadline = sae_fall - 100p
+  meas tran s_sense find v(s_n) at=$&deadline
+  meas tran r_sense find v(r_n) at=$&deadline
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
   let ok_one = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] gt swing / 2) and (r_sense - s_sense gt swing / 2)
@@ -137,8 +140,11 @@ while case lt 4
   alterparam latch_q = 1
   reset
   tran 10p 11.25n
-  meas tran s_sense find v(s_n) at=9.9n
-  meas tran r_sense find v(r_n) at=9.9n
+  let middle_rail = (v(vdd)[0] - dd + ss) / 2
+  meas tran sae_fall when v(sae)=$&middle_rail fall=1
+  let deadline = sae_fall - 100p
+  meas tran s_sense find v(s_n) at=$&deadline
+  meas tran r_sense find v(r_n) at=$&deadline
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
   let ok_zero = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] lt swing / 2) and (s_sense - r_sense gt swing / 2)

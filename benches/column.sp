@@ -91,7 +91,7 @@ cdata_out data_out 0 10f
 
 .control
 set num_threads=1
-save v(supply) v(data_out) v(xcol.xsense.xpre.inl) v(xcol.xsense.xpre.inr)
+save v(supply) v(data_out) v(xcol.xsense.inl) v(xcol.xsense.inr)
 tran 20p 652n
 
 * READ CHECK
@@ -129,10 +129,10 @@ let low_l = -1e9
 let low_r = -1e9
 let high_l = -1e9
 let high_r = -1e9
-meas tran low_l min v(xcol.xsense.xpre.inl) from=8.75n to=652n
-meas tran low_r min v(xcol.xsense.xpre.inr) from=8.75n to=652n
-meas tran high_l max v(xcol.xsense.xpre.inl) from=8.75n to=652n
-meas tran high_r max v(xcol.xsense.xpre.inr) from=8.75n to=652n
+meas tran low_l min v(xcol.xsense.inl) from=8.75n to=652n
+meas tran low_r min v(xcol.xsense.inr) from=8.75n to=652n
+meas tran high_l max v(xcol.xsense.inl) from=8.75n to=652n
+meas tran high_r max v(xcol.xsense.inr) from=8.75n to=652n
 if low_l lt -1e6 | low_r lt -1e6 | high_l lt -1e6 | high_r lt -1e6
   echo "preamp input extremes not found"
   quit 1

@@ -1,7 +1,7 @@
 Sense core alone reading a 30 mV bitline split set through 1 kohm, both polarities
 
 .param split=30m latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ vss vss 0 0
 * Auto-zero is closed from the operating point, standing in for the previous e5.
 vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
 vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
 xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
 xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
 xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2

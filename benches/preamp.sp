@@ -34,25 +34,25 @@ xlatch s_n r_n q q_n vdd vss sr_latch
 .ic v(q)=0 v(q_n)={vdd}
 
 * AC TEST CURRENTS
-iin 0 xdut.xpre.inl dc 0 ac 0
+iin 0 xdut.inl dc 0 ac 0
 iout 0 xdut.outl dc 0 ac 0
 
 .control
 set num_threads=1
 
 * TRANSIENT
-save v(bl) v(blb) v(xdut.xpre.inl) v(xdut.xpre.inr) v(xdut.outl) v(xdut.outr) i(vcore)
+save v(bl) v(blb) v(xdut.inl) v(xdut.inr) v(xdut.outl) v(xdut.outr) i(vcore)
 tran 5p 9n
 meas tran bl_0 find v(bl) at=7.4n
 meas tran blb_0 find v(blb) at=7.4n
-meas tran inl_0 find v(xdut.xpre.inl) at=7.4n
-meas tran inr_0 find v(xdut.xpre.inr) at=7.4n
+meas tran inl_0 find v(xdut.inl) at=7.4n
+meas tran inr_0 find v(xdut.inr) at=7.4n
 meas tran outl_0 find v(xdut.outl) at=7.4n
 meas tran outr_0 find v(xdut.outr) at=7.4n
 meas tran bl_1 find v(bl) at=8.75n
 meas tran blb_1 find v(blb) at=8.75n
-meas tran inl_1 find v(xdut.xpre.inl) at=8.75n
-meas tran inr_1 find v(xdut.xpre.inr) at=8.75n
+meas tran inl_1 find v(xdut.inl) at=8.75n
+meas tran inr_1 find v(xdut.inr) at=8.75n
 meas tran outl_1 find v(xdut.outl) at=8.75n
 meas tran outr_1 find v(xdut.outr) at=8.75n
 meas tran i_core avg i(vcore) from=2n to=6n
@@ -82,12 +82,12 @@ echo "idd_inv_ua = $&idd_inv_ua"
 * conductance is what is left of Yoo once the switch is taken out (gds = Yoo + Yio).
 alter iin acmag = 1
 ac lin 1 1k 1k
-let z_ii = v(xdut.xpre.inl)
+let z_ii = v(xdut.inl)
 let z_oi = v(xdut.outl)
 alter iin acmag = 0
 alter iout acmag = 1
 ac lin 1 1k 1k
-let z_io = v(xdut.xpre.inl)
+let z_io = v(xdut.inl)
 let z_oo = v(xdut.outl)
 let z_ii = ac1.z_ii
 let z_oi = ac1.z_oi

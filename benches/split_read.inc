@@ -3,8 +3,9 @@ set num_threads=1
 save vdd v(sae) v(s_n) v(r_n) v(q)
 
 * A read counts when the StrongARM outputs are more than half a supply apart the right way
-* 0.1 ns before e5, and the latch has flipped past half supply by e6, well before data_out
-* is loaded at e0.
+* 0.1 ns before sense enable falls at e5, and the latch has flipped past half supply by e6,
+* well before data_out is loaded at e0. The deadline follows sense enable itself, whose
+* driver delays both of its edges alike, as the sequencer's does in the column.
 
 * READ OF 1
 * Each check is preset to the failing value, which is what a failed measure leaves behind.
@@ -16,9 +17,11 @@ reset
 tran 5p 11.25n
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
+meas tran sae_fall when v(sae)=$&half fall=1
+let deadline = sae_fall - 100p
 meas tran q_end find v(q) at=11.2n
-meas tran s_end find v(s_n) at=9.9n
-meas tran r_end find v(r_n) at=9.9n
+meas tran s_end find v(s_n) at=$&deadline
+meas tran r_end find v(r_n) at=$&deadline
 let ok_one = (q_end gt half) and (r_end - s_end gt half)
 * A wrong read has no falling edge on this side, so the edge is measured on a good read only.
 if ok_one
@@ -36,9 +39,11 @@ reset
 tran 5p 11.25n
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
+meas tran sae_fall when v(sae)=$&half fall=1
+let deadline = sae_fall - 100p
 meas tran q_end find v(q) at=11.2n
-meas tran s_end find v(s_n) at=9.9n
-meas tran r_end find v(r_n) at=9.9n
+meas tran s_end find v(s_n) at=$&deadline
+meas tran r_end find v(r_n) at=$&deadline
 let ok_zero = (q_end lt half) and (s_end - r_end gt half)
 if ok_zero
   meas tran r_fall when v(r_n)=$&half fall=1

@@ -41,26 +41,26 @@ xprech_b bl_b blb_b pre_n vdd precharge
 xdut_b bl_b blb_b az az_n sae s_n_b r_n_b vdd vss sense_core
 xlatch_b s_n_b r_n_b q_b q_n_b vdd vss sr_latch
 
-.ic v(xdut_a.xpre.inl)=0 v(xdut_a.xpre.inr)={vdd} v(xdut_b.xpre.inl)={vdd} v(xdut_b.xpre.inr)=0
+.ic v(xdut_a.inl)=0 v(xdut_a.inr)={vdd} v(xdut_b.inl)={vdd} v(xdut_b.inr)=0
 
 .control
 set num_threads=1
-save vdd xdut_a.xpre.inl xdut_a.xpre.inr xdut_b.xpre.inl xdut_b.xpre.inr
+save vdd xdut_a.inl xdut_a.inr xdut_b.inl xdut_b.inr
 tran 10p 30n
 
 * RELEASE AND SETTLED VALUES
 * The release value is taken at e2, as the az driver starts to switch, so that the injection
 * of the opening switch is left out.
-meas tran a_l_release find v(xdut_a.xpre.inl) at=6.75n
-meas tran a_r_release find v(xdut_a.xpre.inr) at=6.75n
-meas tran b_l_release find v(xdut_b.xpre.inl) at=6.75n
-meas tran b_r_release find v(xdut_b.xpre.inr) at=6.75n
-meas tran a_l_settled find v(xdut_a.xpre.inl) at=29.9n
-meas tran a_r_settled find v(xdut_a.xpre.inr) at=29.9n
-meas tran b_l_settled find v(xdut_b.xpre.inl) at=29.9n
-meas tran b_r_settled find v(xdut_b.xpre.inr) at=29.9n
-meas tran a_l_start find v(xdut_a.xpre.inl) at=0
-meas tran b_l_start find v(xdut_b.xpre.inl) at=0
+meas tran a_l_release find v(xdut_a.inl) at=6.75n
+meas tran a_r_release find v(xdut_a.inr) at=6.75n
+meas tran b_l_release find v(xdut_b.inl) at=6.75n
+meas tran b_r_release find v(xdut_b.inr) at=6.75n
+meas tran a_l_settled find v(xdut_a.inl) at=29.9n
+meas tran a_r_settled find v(xdut_a.inr) at=29.9n
+meas tran b_l_settled find v(xdut_b.inl) at=29.9n
+meas tran b_r_settled find v(xdut_b.inr) at=29.9n
+meas tran a_l_start find v(xdut_a.inl) at=0
+meas tran b_l_start find v(xdut_b.inl) at=0
 
 * WORST CASE
 * Both columns must settle to the same trip points, and each must have started at its rail.

@@ -20,6 +20,8 @@ C {devices/iopin.sym} 60 -620 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} 60 -590 0 0 {name=p2 lab=blb}
 C {devices/ipin.sym} 60 -560 0 0 {name=p3 lab=az}
 C {devices/ipin.sym} 60 -530 0 0 {name=p4 lab=az_n}
+C {devices/iopin.sym} 60 -380 0 0 {name=p9 lab=inl}
+C {devices/iopin.sym} 60 -350 0 0 {name=p10 lab=inr}
 C {devices/opin.sym} 60 -500 0 0 {name=p5 lab=outl}
 C {devices/opin.sym} 60 -470 0 0 {name=p6 lab=outr}
 C {devices/iopin.sym} 60 -440 0 0 {name=p7 lab=vdd}

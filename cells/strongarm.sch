@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 280 -250 0 0 {name=lMCKNg lab=sae}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=lMCKNb lab=vss}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=lMCKNw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MT
-W=8
+W=12
 L=0.15
 nf=1
 mult=1
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1480 -400 0 0 {name=lMBL1Pg lab=latr}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=lMBL1Pb lab=bufl1}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=lMBL1Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MBL1N
-W=0.84
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1480 -250 0 0 {name=lMBL1Ng lab=latr}
 C {devices/lab_pin.sym} 1520 -220 0 1 {name=lMBL1Nb lab=vss}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=lMBL1Nw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MBL2P
-W=1.68
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 1880 -400 0 0 {name=lMBL3Pg lab=bufl2}
 C {devices/lab_pin.sym} 1920 -370 0 1 {name=lMBL3Pb lab=outl_n}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=lMBL3Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MBL3N
-W=0.84
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 1480 -100 0 0 {name=lMBR1Pg lab=latl}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=lMBR1Pb lab=bufr1}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=lMBR1Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MBR1N
-W=0.84
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 1480 50 0 0 {name=lMBR1Ng lab=latl}
 C {devices/lab_pin.sym} 1520 80 0 1 {name=lMBR1Nb lab=vss}
 C {devices/lab_pin.sym} 1520 50 0 1 {name=lMBR1Nw lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MBR2P
-W=1.68
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -497,7 +497,7 @@ C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBR3Pg lab=bufr2}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBR3Pb lab=outr_n}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBR3Pw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MBR3N
-W=0.84
+W=1.26
 L=0.15
 nf=1
 mult=1

@@ -6,7 +6,7 @@ namespace eval core {
     variable trackWidth 0.26
     variable stubWidth 0.23   ;# the width of the generator's own contact strips
     variable spineWidth 0.4
-    variable dummyTrim 0.4    ;# um taken off the reflected spine, set from the plates bench
+    variable dummyTrim -1.7    ;# um taken off the reflected spine, set from the plates bench
     variable gap 0.45         ;# between device outlines in a row
     variable cells {}
     variable terminals {}
@@ -217,7 +217,9 @@ proc core::via2 {net x y} {
 
 # A net may also have half tracks, NET< left and NET> right of the centre
 # line, so that a net used on both sides stays short. Some track of the net
-# without a half mark joins the two halves.
+# without a half mark joins the two halves. A supply track named
+# NET@shield takes no terminal and runs between its spines, to screen one
+# track from the next.
 proc core::trackKey {index net side x} {
     variable trackY
     set half [expr {$x < 0 ? "<" : ">"}]
@@ -357,33 +359,35 @@ proc core::draw {} {
     magic::identify comb_r
 
     # CHANNELS AND ROWS
+    # Supply tracks lie between the inverter inputs and outputs, whose
+    # coupling the inverter gain multiplies.
     set top [channel 0 [expr {$combHeight + 0.5}] {
-        {inl inr} {outl outr} {vss}
+        {inl inr} {vss} {vdd} {outl outr}
     }]
     set top [row 1 $top 0 {
-        {CT1 ptap 0 0 vss}
-        {MDL nfet_01v8_lvt 0.42 0.15 inl az_n inl}
-        {MS1L nfet_01v8_lvt 0.42 0.15 inl az outl}
-        {MS2L nfet_01v8_lvt 0.42 0.15 outl az inl}
+        {CT1 ntap 0 0 vdd}
+        {MPL pfet_01v8_lvt 0.8 0.5 vdd inl outl}
+        {MKL pfet_01v8_lvt 0.63 0.35 outl sae_n outl}
         {MNL nfet_01v8_lvt 1 0.5 outl inl vss}
+        {MS2L nfet_01v8_lvt 0.42 0.15 outl az inl}
+        {MS1L nfet_01v8_lvt 0.42 0.15 inl az outl}
+        {MDL nfet_01v8_lvt 0.42 0.15 inl az_n inl}
         {T1L ptap 0 0 vss}
     }]
     set top [channel 1 $top {
-        {az_n} {az} {inl inr} {vdd} {sae_n< sae_n>} {outr} {outl}
+        {az_n} {az} {vdd@shield} {inl inr} {vss} {sae_n} {vdd} {outr} {outl}
     }]
     set top [row 2 $top 1 {
         {SB pfet_01v8_lvt 3 0.35 q outr tail}
         {SA pfet_01v8_lvt 3 0.35 p outl tail}
         {SD pfet_01v8_lvt 3 0.35 vdd vdd vdd}
-        {MT1L pfet_01v8 2 0.15 vdd sae_n tail}
-        {MT2L pfet_01v8 2 0.15 tail sae_n vdd}
-        {MKL pfet_01v8_lvt 0.63 0.35 outl sae_n outl}
-        {MPL pfet_01v8_lvt 0.8 0.5 vdd inl outl}
+        {MT1L pfet_01v8 3 0.15 vdd sae_n tail}
+        {MT2L pfet_01v8 3 0.15 tail sae_n vdd}
         {T2L ntap 0 0 vdd}
     }]
     # Latch, pair and tail tracks lie next to their own row, supplies between.
     set top [channel 2 $top {
-        {p@down} {q@down} {tail} {outl outr} {vdd}
+        {p@down} {q@down} {tail} {vdd}
         {vdd@up} {vss} {sae_n} {p@up q@up} {latr} {latl}
     }]
     # The clock inverter's PMOS shares the latch PMOS well at the centre.
@@ -403,11 +407,11 @@ proc core::draw {} {
     set top [row 4 $top 1 {
         {CT4 ntap 0 0 vdd}
         {MB1PL pfet_01v8 0.42 0.15 vdd latr bufl1}
-        {MB2PL pfet_01v8 1.68 0.15 vdd bufl1 bufl2}
+        {MB2PL pfet_01v8 2.52 0.15 vdd bufl1 bufl2}
         {MB3PL pfet_01v8 0.84 0.15 vdd bufl2 r_n}
-        {MB1NL nfet_01v8 0.84 0.15 vss latr bufl1}
+        {MB1NL nfet_01v8 1.26 0.15 vss latr bufl1}
         {MB2NL nfet_01v8 0.42 0.15 vss bufl1 bufl2}
-        {MB3NL nfet_01v8 0.84 0.15 vss bufl2 r_n}
+        {MB3NL nfet_01v8 1.26 0.15 vss bufl2 r_n}
         {T4L ptap 0 0 vss}
     }]
     set top [channel 4 $top {
@@ -426,7 +430,7 @@ proc core::draw {} {
 
     # SPINES
     set spines {
-        vdd -8.4 vss -7.6 inl -6.8 outl -5.2 sae_n -4.4 bufl1 -3.2
+        vdd -10.0 vss -9.2 inl -6.8 outl -3.6 sae_n -4.4 bufl1 -3.2
         bufl2 -2.4 p -2.4 latr -1.6
     }
     set both {}

@@ -1,5 +1,5 @@
 .subckt sense_core bl blb az az_n sae s_n r_n vdd vss
-xpre bl blb az az_n outl outr vdd vss preamp
+xpre bl blb az az_n inl inr outl outr vdd vss preamp
 
 * A higher bl lowers outl, so the right half of the latch wins and outr_n (s_n) falls.
 xsa outl outr sae r_n s_n vdd vss strongarm
