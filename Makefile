@@ -10,7 +10,7 @@ LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_lat
 CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test bench-test combs layout column test clean
+.PHONY: all cells calc-test bench-test combs layout layout-png column test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -60,6 +60,11 @@ $(BUILD)/lvs/sense_core.spice: spice/sense_core.spice $(BUILD)/cells/preamp.spic
 	mv $@.tmp $@
 
 layout: $(BUILD)/layout/sense_core.gds $(BUILD)/lvs/sense_core.spice
+
+# The committed picture of the drawn core; KLayout's Python module comes with PYTHON_EXE.
+PYTHON_EXE ?= python3
+layout-png: $(BUILD)/layout/sense_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png 480
 
 # SEQUENCER
 $(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.tcl

@@ -36,7 +36,7 @@ xlatch s_n r_n q q_n vdd vss sr_latch
 
 .control
 set num_threads=1
-save vdd vss v(s_n) v(r_n) v(q)
+save vdd vss v(sae) v(s_n) v(r_n) v(q) v(xdut.xsa.latl) v(xdut.xsa.latr)
 
 * BOUNCE CASES
 * 0: none, 1: both rails, 2: supply only, 3: ground only
@@ -61,26 +61,38 @@ while case lt 4
   alterparam bounce_ss = $&ss
   alterparam latch_q = 0
 
-  * Threshold by bisection, each read preset to zero, the value a failed run leaves.
+  * Threshold by bisection, each read preset to zero, the value a failed run leaves. The sign
+  * is read on the latch nodes, because near the threshold the buffered outputs have not
+  * moved by the deadline, and their small differences follow the bounce, not the decision.
   let low = -25e-3
   let high = 25e-3
   let read = 0
   alterparam split = $&low
   reset
-  tran 10p 9.9n
+  tran 10p 10.2n
   let last = length(v(s_n)) - 1
-  if time[last] gt 9.89n
-    let read = v(r_n)[last] - v(s_n)[last]
+  if time[last] gt 10.19n
+    let middle_rail = (v(vdd)[0] - dd + ss) / 2
+    meas tran sae_fall when v(sae)=$&middle_rail fall=1
+    let deadline = sae_fall - 100p
+    meas tran s_read find v(xdut.xsa.latr) at=$&deadline
+    meas tran r_read find v(xdut.xsa.latl) at=$&deadline
+    let read = r_read - s_read
   end
   destroy all
   let read_low = read
   let read = 0
   alterparam split = $&high
   reset
-  tran 10p 9.9n
+  tran 10p 10.2n
   let last = length(v(s_n)) - 1
-  if time[last] gt 9.89n
-    let read = v(r_n)[last] - v(s_n)[last]
+  if time[last] gt 10.19n
+    let middle_rail = (v(vdd)[0] - dd + ss) / 2
+    meas tran sae_fall when v(sae)=$&middle_rail fall=1
+    let deadline = sae_fall - 100p
+    meas tran s_read find v(xdut.xsa.latr) at=$&deadline
+    meas tran r_read find v(xdut.xsa.latl) at=$&deadline
+    let read = r_read - s_read
   end
   destroy all
   let read_high = read
@@ -98,10 +110,15 @@ while case lt 4
     let read = 0
     alterparam split = $&middle
     reset
-    tran 10p 9.9n
+    tran 10p 10.2n
     let last = length(v(s_n)) - 1
-    if time[last] gt 9.89n
-      let read = v(r_n)[last] - v(s_n)[last]
+    if time[last] gt 10.19n
+      let middle_rail = (v(vdd)[0] - dd + ss) / 2
+      meas tran sae_fall when v(sae)=$&middle_rail fall=1
+      let deadline = sae_fall - 100p
+      meas tran s_read find v(xdut.xsa.latr) at=$&deadline
+      meas tran r_read find v(xdut.xsa.latl) at=$&deadline
+      let read = r_read - s_read
     end
     destroy all
     if read eq 0
@@ -120,7 +137,7 @@ while case lt 4
   * A 30 mV split in each polarity, with the latch starting on the other data. A read counts
   * when the StrongARM outputs are more than half the squeezed supply apart the right way
   * 0.1 ns before sense enable falls at e5, and the latch has flipped past half of it by e6,
-  * well before data_out is loaded at e0. The bisection above ends at 9.9 ns, before that fall.
+  * well before data_out is loaded at e0. The bisection above reads the sign at the same time.
   let ok_one = 0
   alterparam split = 30m
   alterparam latch_q = 0

@@ -114,9 +114,11 @@ while block < 2
       echo "data_out not found for access $&access"
       quit 1
     end
+    * A level stuck between 10% and 90% of the supply is no read at all.
     let read = level gt vnominal / 2
-    echo "access $&access, row $&row: read $&read, written $&expected"
-    if read ne expected
+    let settled = (level lt 0.1 * vnominal) or (level gt 0.9 * vnominal)
+    echo "access $&access, row $&row: read $&read, written $&expected, level $&level V"
+    if (read ne expected) or (settled eq 0)
       let errors = errors + 1
     end
     let row = row + 1

@@ -89,6 +89,13 @@ proc plates::plate {coupling plate partner} {
     return [list $ground $supply $signal]
 }
 
+proc plates::coupling {coupling first second} {
+    if {![dict exists $coupling $first $second]} {
+        error "plates: no capacitance between plates $first and $second"
+    }
+    return [dict get $coupling $first $second]
+}
+
 # Plate-to-ground mismatch of each capacitor in percent of its plates' mean,
 # with the worse one as mismatch_pct
 proc plates::measure {coupling capacitors} {
@@ -103,6 +110,7 @@ proc plates::measure {coupling capacitors} {
             ${first}_ground_ff $groundFirst ${second}_ground_ff $groundSecond \
             ${first}_vdd_ff $supplyFirst ${second}_vdd_ff $supplySecond \
             ${first}_signal_ff $signalFirst ${second}_signal_ff $signalSecond \
+            ${first}_${second}_ff [coupling $coupling $first $second] \
             ${first}_${second}_mismatch_pct $mismatch
     }
     if {$worst < 0.0} {

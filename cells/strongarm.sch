@@ -19,7 +19,8 @@ The SR latch loads its inputs according to its state, and
 through a single inverter that shifted a slowly resolving
 decision by up to 1 mV under bounce at ss cold.
 Each inverter is skewed toward the edge of a decision
-(strong NMOS, PMOS, NMOS), and the reset edge is slow.
+(strong NMOS, PMOS, NMOS, the NMOS lvt so they trip early
+under bounce at ss cold), and the reset edge is slow.
 latr rising means inl above inr, so outl_n falls.} 1500 -960 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 -800 0 0 {name=p1 lab=inl}
 C {devices/ipin.sym} 60 -770 0 0 {name=p2 lab=inr}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=lMCKPg lab=sae}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=lMCKPb lab=sae_n}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=lMCKPw lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MCKN
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -316,7 +317,7 @@ C {devices/lab_pin.sym} 1520 -430 0 1 {name=lMBL1Pt lab=vdd}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=lMBL1Pg lab=latr}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=lMBL1Pb lab=bufl1}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=lMBL1Pw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MBL1N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -250 0 0 {name=MBL1N
 W=1.26
 L=0.15
 nf=1
@@ -327,7 +328,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -280 0 1 {name=lMBL1Nt lab=bufl1}
@@ -388,7 +389,7 @@ C {devices/lab_pin.sym} 1920 -430 0 1 {name=lMBL3Pt lab=vdd}
 C {devices/lab_pin.sym} 1880 -400 0 0 {name=lMBL3Pg lab=bufl2}
 C {devices/lab_pin.sym} 1920 -370 0 1 {name=lMBL3Pb lab=outl_n}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=lMBL3Pw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MBL3N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -250 0 0 {name=MBL3N
 W=1.26
 L=0.15
 nf=1
@@ -399,7 +400,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -280 0 1 {name=lMBL3Nt lab=outl_n}
@@ -424,7 +425,7 @@ C {devices/lab_pin.sym} 1520 -130 0 1 {name=lMBR1Pt lab=vdd}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=lMBR1Pg lab=latl}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=lMBR1Pb lab=bufr1}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=lMBR1Pw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MBR1N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 50 0 0 {name=MBR1N
 W=1.26
 L=0.15
 nf=1
@@ -435,7 +436,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 20 0 1 {name=lMBR1Nt lab=bufr1}
@@ -496,7 +497,7 @@ C {devices/lab_pin.sym} 1920 -130 0 1 {name=lMBR3Pt lab=vdd}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBR3Pg lab=bufr2}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBR3Pb lab=outr_n}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBR3Pw lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MBR3N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 50 0 0 {name=MBR3N
 W=1.26
 L=0.15
 nf=1
@@ -507,7 +508,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 20 0 1 {name=lMBR3Nt lab=outr_n}

@@ -87,3 +87,67 @@ advanced at e0. Every phase moved by one cycle, and the column read the
 inverse of each written bit (32 errors of 32). The reset-release register is
 kept, because it makes the release independent of when the host drops
 ``rst_n``.
+
+Drawn StrongARM too slow for the sense pulse at slow and cold
+-------------------------------------------------------------
+
+The first drawn core spread the latch over four device rows, with metal2
+tracks in the channels between them and metal3 spines across the rows. The
+extraction put 15 fF of wiring on each latch node, 9 fF on ``p`` and ``q`` and
+24 fF on ``sae_n``, about twice their device load. The core alone then took
+2.03 ns at ss, -40 C from ``sae`` to its output at half supply, against
+0.71 ns on the schematic, and missed the 1.25 ns sense pulse. Removing the
+parasitics of one group of nets at a time in the extracted netlist showed
+that every group cost time, so no single fix was enough.
+
+The fix has two parts. The layout places the latch PMOS and NMOS in one row
+and the input pair, tail and clock PMOS in a flipped row facing it, so each
+latch node crosses one row. Centre nets use half tracks, and the clock
+inverter sits at the centre of the latch row. The StrongARM is larger: clock
+inverter 4 um and 2 um, tail 12 um, input pair 6 um, and output inverters
+skewed toward the edge of a decision. The latch nodes fell to 7 fF of wiring
+and the extracted core answers in 1.04 ns at ss, inside the pulse.
+
+Auto-zero switch gate coupled into the inverter inputs
+-------------------------------------------------------
+
+With the preamplifier PMOS moved beside its NMOS, the ``az`` track ran next
+to the inverter input track over a longer span, and coupled 0.74 fF into it.
+As ``az`` fell at e2 both inputs dropped by about 12 mV, and the preamplifier
+outputs sat 0.14 V higher at sense enable. The PMOS input pair of the
+StrongARM lost that much overdrive at ss, -40 C and missed the sense pulse.
+A vdd track between the two now screens them (0.25 fF left, matched by
+``az_n``).
+
+Substrate taps drawn as n-taps
+------------------------------
+
+The layout script classed every device type starting with ``p`` as PMOS,
+``ptap`` included, and drew n-well over the substrate taps. Magic turned them
+into n-taps, the NMOS bodies were left on an untied substrate, and LVS
+failed. Only ``pfet`` devices and ``ntap`` are now PMOS.
+
+Dummy hookup cut in two by its trim
+-----------------------------------
+
+The first trim of the bitline-side dummy hookup shortened its metal3 spine,
+which cut off the reflected tracks beyond it, and the plate fell by 1 fF
+instead of 0.1 fF. The trim now acts on the free ends of the reflected
+metal1 drops, which are leaves of the dummy, so the dummy stays in one piece.
+
+Narrow channel tracks broke metal2 spacing
+------------------------------------------
+
+Tracks of 0.2 um instead of 0.26 um left jogs at every via pad, and a pad
+next to the end of a neighbouring track came 0.04 um to 0.12 um from it. Both
+Magic and the kit's KLayout deck flagged 20 to 64 places. The tracks are back
+at 0.26 um.
+
+A wrong read voided the split run
+---------------------------------
+
+With the StrongARM input pair crossed, the split bench found no falling edge
+on the expected output, computed the delay from the failed measure, and
+ngspice's error voided the run instead of reporting ``read_ok = 0``. A fault
+that only crashes a bench is no catch. The output edge is now measured only
+after a good read.

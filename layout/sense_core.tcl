@@ -398,7 +398,7 @@ proc core::draw {} {
         {MLNL nfet_01v8_lvt 1 0.15 vss latr latl}
         {MRL nfet_01v8 0.42 0.15 vss sae_n latl}
         {MRPL nfet_01v8 0.42 0.15 vss sae_n p}
-        {SCKN nfet_01v8 1 0.15 vss sae sae_n}
+        {SCKN nfet_01v8 2 0.15 vss sae sae_n}
         {T3L ptap 0 0 vss}
     }]
     set top [channel 3 $top {
@@ -409,24 +409,14 @@ proc core::draw {} {
         {MB1PL pfet_01v8 0.42 0.15 vdd latr bufl1}
         {MB2PL pfet_01v8 2.52 0.15 vdd bufl1 bufl2}
         {MB3PL pfet_01v8 0.84 0.15 vdd bufl2 r_n}
-        {MB1NL nfet_01v8 1.26 0.15 vss latr bufl1}
+        {MB1NL nfet_01v8_lvt 1.26 0.15 vss latr bufl1}
         {MB2NL nfet_01v8 0.42 0.15 vss bufl1 bufl2}
-        {MB3NL nfet_01v8 1.26 0.15 vss bufl2 r_n}
+        {MB3NL nfet_01v8_lvt 1.26 0.15 vss bufl2 r_n}
         {T4L ptap 0 0 vss}
     }]
     set top [channel 4 $top {
         {bufl1 bufr1} {bufl2 bufr2} {r_n s_n} {vdd} {vss}
     }]
-
-    # CAPACITOR HOOKUP
-    # The inverter-side bus of each comb meets its input track through a short
-    # metal2 strap at the comb's middle.
-    set middle [expr {$left + $combWidth / 2.0}]
-    set strap [expr {$trackY(0,inl) + 0.13}]
-    foreach {net side} {inl -1 inr 1} {
-        set x [expr {-$side * $middle}]
-        paintNet $net metal2 [expr {$x - 0.15}] [expr {$combHeight - 0.1}] [expr {$x + 0.15}] $strap
-    }
 
     # SPINES
     set spines {
@@ -437,6 +427,20 @@ proc core::draw {} {
     foreach {net x} $spines {
         lappend both $net $x [mirrorNet $net] [expr {-$x}]
     }
+
+    # CAPACITOR HOOKUP
+    # The inverter-side bus of each comb meets its input track through a short
+    # metal2 strap below the input spine, which the track always reaches.
+    set strapX [dict get $spines inl]
+    if {$strapX < $left + 0.3 || $strapX > $left + $combWidth - 0.3} {
+        error "sense_core: the input spine at $strapX um is not over the comb"
+    }
+    set strap [expr {$trackY(0,inl) + 0.13}]
+    foreach {net side} {inl -1 inr 1} {
+        set x [expr {-$side * $strapX}]
+        paintNet $net metal2 [expr {$x - 0.15}] [expr {$combHeight - 0.1}] [expr {$x + 0.15}] $strap
+    }
+
     set spans [route $both]
     dummyHookup $combHeight $::core::dummyTrim
     foreach index {1 2 3 4} {
