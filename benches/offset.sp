@@ -1,7 +1,7 @@
 Sense core input-referred offset by bisection of the bitline split
 
 .param split=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n edge=100p bl_edge=200p
+.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ vss vss 0 0
 vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
 vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
 vpre pre_in 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0)
+vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
 xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
 xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
 xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
@@ -37,31 +37,42 @@ xlatch s_n r_n q q_n vdd vss sr_latch
 
 .control
 set num_threads=1
-save v(s_n) v(r_n)
+save vdd v(sae) v(s_n) v(r_n) v(xdut.xsa.latl) v(xdut.xsa.latr)
 
 * DECISION AT BOTH ENDS
-* The sense core reads 1 when s_n is below r_n 0.1 ns before e5. A read of 1 must need a
-* positive split, so the window must bracket the threshold. Each read is preset to zero,
-* the value that a failed simulation leaves behind.
+* The sense core reads 1 when its latch node latl is above latr 0.1 ns before sense enable
+* falls at e5. Near the threshold the buffered outputs have not moved by then, so the sign is
+* read on the latch. A read of 1 must need a positive split, so the window must bracket the
+* threshold. Each read is preset to zero, the value that a failed simulation leaves behind.
 let low = -25e-3
 let high = 25e-3
 let read = 0
 alterparam split = $&low
 reset
-tran 10p 9.9n
+tran 10p 10.2n
 let last = length(v(s_n)) - 1
-if time[last] gt 9.89n
-  let read = v(r_n)[last] - v(s_n)[last]
+if time[last] gt 10.19n
+  let half = v(vdd)[0] / 2
+  meas tran sae_fall when v(sae)=$&half fall=1
+  let deadline = sae_fall - 100p
+  meas tran latl_read find v(xdut.xsa.latl) at=$&deadline
+  meas tran latr_read find v(xdut.xsa.latr) at=$&deadline
+  let read = latl_read - latr_read
 end
 destroy all
 let read_low = read
 let read = 0
 alterparam split = $&high
 reset
-tran 10p 9.9n
+tran 10p 10.2n
 let last = length(v(s_n)) - 1
-if time[last] gt 9.89n
-  let read = v(r_n)[last] - v(s_n)[last]
+if time[last] gt 10.19n
+  let half = v(vdd)[0] / 2
+  meas tran sae_fall when v(sae)=$&half fall=1
+  let deadline = sae_fall - 100p
+  meas tran latl_read find v(xdut.xsa.latl) at=$&deadline
+  meas tran latr_read find v(xdut.xsa.latr) at=$&deadline
+  let read = latl_read - latr_read
 end
 destroy all
 let read_high = read
@@ -81,10 +92,15 @@ while step lt 12
   let read = 0
   alterparam split = $&middle
   reset
-  tran 10p 9.9n
+  tran 10p 10.2n
   let last = length(v(s_n)) - 1
-  if time[last] gt 9.89n
-    let read = v(r_n)[last] - v(s_n)[last]
+  if time[last] gt 10.19n
+    let half = v(vdd)[0] / 2
+  meas tran sae_fall when v(sae)=$&half fall=1
+    let deadline = sae_fall - 100p
+    meas tran latl_read find v(xdut.xsa.latl) at=$&deadline
+    meas tran latr_read find v(xdut.xsa.latr) at=$&deadline
+    let read = latl_read - latr_read
   end
   destroy all
   if read eq 0
@@ -100,6 +116,8 @@ while step lt 12
 end
 
 let offset_mv = 1e3 * (low + high) / 2
+let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 .endc
 .end

@@ -6,7 +6,7 @@ namespace eval core {
     variable trackWidth 0.26
     variable stubWidth 0.23   ;# the width of the generator's own contact strips
     variable spineWidth 0.4
-    variable dummyTrim -1.7    ;# um taken off the reflected spine, set from the plates bench
+    variable dummyTrim -1.8    ;# um taken off the reflected spine, set from the plates bench
     variable gap 0.45         ;# between device outlines in a row
     variable cells {}
     variable terminals {}
@@ -218,8 +218,9 @@ proc core::via2 {net x y} {
 # A net may also have half tracks, NET< left and NET> right of the centre
 # line, so that a net used on both sides stays short. Some track of the net
 # without a half mark joins the two halves. A supply track named
-# NET@shield takes no terminal and runs between its spines, to screen one
-# track from the next.
+# NET@shield or NET@screen takes no terminal and runs between its spines, to
+# screen one track from the next. The two nets of a crossing pair get like
+# neighbours, so neither side of the latch sees more coupling.
 proc core::trackKey {index net side x} {
     variable trackY
     set half [expr {$x < 0 ? "<" : ">"}]
@@ -280,15 +281,31 @@ proc core::route {spines} {
         }
     }
 
+    # A net and its mirror twin on two rows of one channel get mirror-image
+    # spans, the shorter one extended, so both see the same neighbours.
     set spans [dict create]
-    set half [expr {$trackWidth / 2.0}]
     dict for {channelKey points} $reach {
         lassign $channelKey index key
-        set y $trackY($index,$key)
         set left [expr {[tcl::mathfunc::min {*}$points] - 0.22}]
         set right [expr {[tcl::mathfunc::max {*}$points] + 0.22}]
-        dict set spans $channelKey [list $y $left $right]
-        paintNet [netOf $key] metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        dict set spans $channelKey [list $trackY($index,$key) $left $right]
+    }
+    foreach channelKey [dict keys $spans] {
+        lassign $channelKey index key
+        set twin "$index [string map [list [netOf $key] [mirrorNet [netOf $key]]] $key]"
+        if {$twin eq $channelKey || ![dict exists $spans $twin]} {
+            continue
+        }
+        lassign [dict get $spans $channelKey] y left right
+        lassign [dict get $spans $twin] y2 left2 right2
+        if {$y != $y2} {
+            dict set spans $channelKey [list $y [expr {min($left, -$right2)}] [expr {max($right, -$left2)}]]
+        }
+    }
+    set half [expr {$trackWidth / 2.0}]
+    dict for {channelKey span} $spans {
+        lassign $span y left right
+        paintNet [netOf [lindex $channelKey 1]] metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
     }
     foreach name [array names trackY] {
         lassign [split $name ,] index key
@@ -310,7 +327,7 @@ proc core::checkStubs {} {
             lassign [lindex $stubs $j] other left2 bottom2 right2 top2
             if {$net ne $other && $left < $right2 + 0.2 && $left2 < $right + 0.2
                     && $bottom < $top2 + 0.35 && $bottom2 < $top + 0.35} {
-                error "sense_core: stubs of $net and $other collide near x = $left um, y = $bottom um"
+                error "sense_core: stubs of $net (x $left to $right, y $bottom to $top) and $other (x $left2 to $right2, y $bottom2 to $top2) collide"
             }
         }
     }
@@ -375,11 +392,12 @@ proc core::draw {} {
         {T1L ptap 0 0 vss}
     }]
     set top [channel 1 $top {
-        {az_n} {az} {vdd@shield} {inl inr} {vss} {sae_n} {vdd} {outr} {outl}
+        {az_n} {az} {vdd@shield} {inl inr} {vss@screen} {vdd} {outr} {vss} {sae_n}
+        {vdd@screen} {outl} {vss@shield}
     }]
     set top [row 2 $top 1 {
         {SB pfet_01v8_lvt 3 0.35 q outr tail}
-        {SA pfet_01v8_lvt 3 0.35 p outl tail}
+        {SA pfet_01v8_lvt 3 0.35 tail outl p}
         {SD pfet_01v8_lvt 3 0.35 vdd vdd vdd}
         {MT1L pfet_01v8 3 0.15 vdd sae_n tail}
         {MT2L pfet_01v8 3 0.15 tail sae_n vdd}
@@ -387,25 +405,28 @@ proc core::draw {} {
     }]
     # Latch, pair and tail tracks lie next to their own row, supplies between.
     set top [channel 2 $top {
-        {p@down} {q@down} {tail} {vdd}
-        {vdd@up} {vss} {sae_n} {p@up q@up} {latr} {latl}
+        {vdd@shield} {p@down} {tail} {q@down} {vdd}
+        {sae_n} {p@up q@up} {vss@shield} {vdd@up} {vss} {latl latr}
     }]
-    # The clock inverter's PMOS shares the latch PMOS well at the centre.
+    # The clock inverter's PMOS, two mirrored halves, shares the latch PMOS
+    # well at the centre.
     set top [row 3 $top 0 {
-        {CKP pfet_01v8 4 0.15 vdd sae sae_n}
+        {CT3 ntap 0 0 vdd}
+        {SCKP pfet_01v8 2 0.15 vdd sae sae_n}
         {MLPL pfet_01v8_lvt 2 0.35 p latr latl}
-        {NT3L ntap 0 0 vdd}
-        {MLNL nfet_01v8_lvt 1 0.15 vss latr latl}
         {MRL nfet_01v8 0.42 0.15 vss sae_n latl}
+        {MLNL nfet_01v8_lvt 1 0.15 vss latr latl}
         {MRPL nfet_01v8 0.42 0.15 vss sae_n p}
         {SCKN nfet_01v8 2 0.15 vss sae sae_n}
         {T3L ptap 0 0 vss}
     }]
     set top [channel 3 $top {
-        {sae_n< sae_n>} {latr latl} {sae} {bufl2 bufr2} {bufl1 bufr1}
+        {vdd@screen} {latr} {vss@shield} {sae_n< sae_n>} {vdd@shield} {latl} {vss@screen}
+        {sae} {bufl2 bufr2} {bufl1 bufr1}
     }]
+    # The wide centre tap keeps the buffer gates clear of the clock gates below.
     set top [row 4 $top 1 {
-        {CT4 ntap 0 0 vdd}
+        {CT4 ntap 0.75 0 vdd}
         {MB1PL pfet_01v8 0.42 0.15 vdd latr bufl1}
         {MB2PL pfet_01v8 2.52 0.15 vdd bufl1 bufl2}
         {MB3PL pfet_01v8 0.84 0.15 vdd bufl2 r_n}
@@ -421,7 +442,7 @@ proc core::draw {} {
     # SPINES
     set spines {
         vdd -10.0 vss -9.2 inl -6.8 outl -3.6 sae_n -4.4 bufl1 -3.2
-        bufl2 -2.4 p -2.4 latr -1.6
+        bufl2 -2.4 p -2.4 latl -1.6
     }
     set both {}
     foreach {net x} $spines {
