@@ -12,8 +12,9 @@ raises this pair's overdrive. An NMOS pair starves there at ss cold.} 60 -960 0 
 T {Kickback dummies: the tail rising at evaluation lifts the
 inputs through the input pair. These pull them back down
 as sae_n falls, and scale with the pair across corners.
-Clock inverter, tail and pair are sized for the drawn core,
-whose wiring more than doubled the decision time at ss cold.} 900 -960 0 0 0.25 0.25 {}
+Clock inverter NMOS, tail and pair are sized for the drawn core,
+whose wiring more than doubled the decision time at ss cold.
+The clock PMOS only resets sae_n, so it is small to keep sae light.} 900 -960 0 0 0.25 0.25 {}
 T {Output buffers: three inverters.
 The SR latch loads its inputs according to its state, and
 through a single inverter that shifted a slowly resolving
@@ -30,7 +31,7 @@ C {devices/opin.sym} 60 -680 0 0 {name=p5 lab=outr_n}
 C {devices/iopin.sym} 60 -650 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 60 -620 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MCKP
-W=4
+W=1
 L=0.15
 nf=1
 mult=1

@@ -412,12 +412,12 @@ proc core::draw {} {
     # well at the centre.
     set top [row 3 $top 0 {
         {CT3 ntap 0 0 vdd}
-        {SCKP pfet_01v8 2 0.15 vdd sae sae_n}
+        {SCKP pfet_01v8 0.5 0.15 vdd sae sae_n}
         {MLPL pfet_01v8_lvt 2 0.35 p latr latl}
-        {MRL nfet_01v8 0.42 0.15 vss sae_n latl}
-        {MLNL nfet_01v8_lvt 1 0.15 vss latr latl}
-        {MRPL nfet_01v8 0.42 0.15 vss sae_n p}
         {SCKN nfet_01v8 2 0.15 vss sae sae_n}
+        {MLNL nfet_01v8_lvt 1 0.15 vss latr latl}
+        {MRL nfet_01v8 0.42 0.15 vss sae_n latl}
+        {MRPL nfet_01v8 0.42 0.15 vss sae_n p}
         {T3L ptap 0 0 vss}
     }]
     set top [channel 3 $top {
