@@ -1,14 +1,14 @@
 Finger capacitor
 ================
 
-Each preamplifier coupling capacitor is an interdigital comb of 48 fingers on
+Each preamplifier coupling capacitor is an interdigital comb of 32 fingers on
 met2 at minimum width and spacing. Plate a is the bottom bus with the even
 fingers and plate b the top bus with the odd fingers. Because N is even, the
 comb is the same after a half turn, so both plates see the same parasitics to
 the substrate. The geometry is kept once, in ``calc/design.tcl``. The Magic
-generator ``layout/comb.tcl`` draws it (``comb::design``) and
-``calc/pimodel.tcl`` turns it into the pre-layout pi model
-``build/spice/finger_cap.spice``.
+generator ``layout/comb.tcl`` draws it (``comb::design``), both for the drawn
+core and for ``make combs``, and ``calc/pimodel.tcl`` turns it into the
+pre-layout pi model ``build/spice/finger_cap.spice``.
 
 .. list-table:: Design comb
    :header-rows: 1
@@ -21,14 +21,14 @@ generator ``layout/comb.tcl`` draws it (``comb::design``) and
      - bus width
      - layer
      - outline
-   * - 48
+   * - 32
      - 0.14 um
      - 0.14 um
      - 15.0 um
      - 0.14 um
      - 0.28 um
      - met2
-     - 13.30 um x 15.84 um (210.7 um\ :sup:`2`)
+     - 8.82 um x 15.84 um (139.7 um\ :sup:`2`)
 
 The pi model carries the stack mode of the calculator with Cs scaled by 0.71,
 the correction fitted to the kit's measured finger cells below. Magic's
@@ -41,30 +41,34 @@ extraction of the same comb reads about 1.4 times the corrected Cs.
      - nodes
      - stack mode
      - pi model (corrected)
-     - Magic extraction
+     - Magic, drawn core
    * - Cs in series with R
      - a to b
-     - 82.41 fF, 0.372 ohm
-     - 58.51 fF, 0.372 ohm
-     - 80.88 fF
+     - 54.50 fF, 0.558 ohm
+     - 38.70 fF, 0.558 ohm
+     - 53.37 fF
    * - C1
      - a to vss
-     - 2.971 fF
-     - 2.971 fF
-     - 3.164 fF
+     - 2.159 fF
+     - 2.159 fF
+     - 2.29 fF (comb alone)
    * - C2
      - b to vss
-     - 2.971 fF
-     - 2.971 fF
-     - 3.164 fF
+     - 2.159 fF
+     - 2.159 fF
+     - 2.29 fF (comb alone)
 
-The comb had 32 fingers (54.5 fF by stack mode) before the comparison with
-the kit. Corrected, that comb is 38.7 fF, and its gain at sense enable at fs
-is 11.26 (``signoff sim`` of the preamp bench at fs with that pi model). With
-48 fingers the corrected Cs lies near the middle of the range that the
-preamplifier allows today (see Cap spread). Each plate is 3.6% of Cs by stack
-mode, 3.9% by Magic and 5.1% of the corrected Cs. R is the paper's eq. 14
-with the DC sheet resistance of met2.
+The comb was sized at 48 fingers after the comparison with the kit, for the
+gain at sense enable at fs on the schematic (see Cap spread). Once the core
+was drawn, every row on it is judged on Magic's extraction, which puts 80.9 fF
+on a 48-finger comb. The auto-zero start-up residue at ss then read 3.2 mV on
+the extracted core against the 0.5 mV of the specification's start-up row,
+and 0.19 mV with the extracted Cs scaled to 32 fingers (``signoff sim`` of
+the startup bench at ss on the extracted core, with the comb's capacitors
+scaled in the netlist). The drawn comb is therefore back at 32 fingers: 53.4
+fF by Magic (``make combs``), 38.7 fF in terms of the kit's measured cells. The gain at sense
+enable misses its project row on the extracted core at any of these sizes
+(see the design review record), so the choice costs no row that holds.
 
 We chose met2 alone after one-off Magic runs of other combs of about the same
 Cs, outside the make targets.
@@ -602,6 +606,66 @@ The model reads high on the thick upper metals and low at twice the minimum
 spacing, where Magic's sidewall rules depart from a parallel-plate term. A comb on
 another layer or at another spacing needs its own extraction and, most
 likely, a fitted correction.
+
+Drawn capacitors
+----------------
+
+The two combs of the drawn core are extracted with the rest of it, and the
+``plates`` bench reads the extraction. The inverter-side plate also carries
+its hookup to the inverter gates and the feedback switch, and the
+bitline-side plate carries a reflected copy of that hookup (the dummy
+hookup), trimmed so that both whole plate nets read the same to ground.
+
+.. list-table:: Drawn comb, calculator against the extracted core (fF)
+   :header-rows: 1
+
+   * - figure
+     - stack mode
+     - corrected
+     - Magic, ``make combs``
+     - Magic, drawn core
+   * - Cs, plate to plate
+     - 54.50
+     - 38.70
+     - 53.35
+     - 53.37
+   * - plate to ground, comb alone
+     - 2.159
+     - 2.159
+     - 2.299
+     - 2.29
+   * - bitline-side plate net to ground
+     -
+     -
+     -
+     - 4.430
+   * - inverter-side plate net to ground
+     -
+     -
+     -
+     - 4.432
+   * - inverter-side plate to vdd
+     -
+     -
+     -
+     - 1.12
+   * - inverter-side plate to signal nets
+     -
+     -
+     -
+     - 2.34
+
+The drawn-core figures are from ``signoff extract signoff/sense_core.toml
+sense_core`` and ``tclsh benches/plates.tcl build/extracted/sense_core.spice
+sense_core bl inl blb inr``. The comb-alone plate is the bitline-side plate
+net with the dummy hookup dropped (the planted layout fault). In the drawn
+core the comb agrees with ``make combs`` to 0.04% on Cs and to 0.4% on each
+plate, and stack mode is 2.1% above Magic on Cs and 6% below it on the plates. Without the dummy hookup
+the two plates differ by 64% to ground, and with it by 0.06%. The
+inverter-side plate's coupling to vdd and to the signal nets (mostly the
+feedback switch gates and the preamplifier output) has no counterpart on the
+bitline side. It is the same on both capacitors of the core, so a bounce on
+vdd reaches both inverter inputs alike.
 
 Tests
 -----
