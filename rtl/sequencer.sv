@@ -17,30 +17,46 @@ module sequencer (
   output logic        data_out
 );
 
-  // RESET RELEASE
-  // The edge that releases run is e0 of the first access.
-  logic run;
+  // CLOCK BUFFER
+  // Every register and the window latch are clocked from this kit buffer, so the
+  // clock power is drawn from vdd_seq.
+  logic clock;
 
-  always_ff @(posedge clk or negedge rst_n)
+  sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
+
+  // RESET RELEASE
+  // The edge that releases run is e0 of the first access. Its clock is gated off
+  // once run is high, because its input never moves. run rises while clock is
+  // high, so the gate makes no extra edge.
+  logic run;
+  logic run_clock;
+
+  sky130_fd_sc_hd__and2b_1 run_clock_gate (.A_N(run), .B(clock), .X(run_clock));
+
+  always_ff @(posedge run_clock or negedge rst_n)
     if (!rst_n) run <= 1'b0;
     else        run <= 1'b1;
 
   // PHASE COUNTER
   logic [1:0] count;  // Gray: 00 e0-e2, 01 e2-e4, 11 e4-e6, 10 e6-e0
+  logic       count1_n;
 
-  always_ff @(posedge clk or negedge run)
+  assign count1_n = ~count[1];
+
+  always_ff @(posedge clock or negedge run)
     if (!run) count <= 2'b00;
-    else      count <= {count[0], ~count[1]};
+    else      count <= {count[0], count1_n};
 
-  // HALF-CYCLE REGISTER
-  // It toggles on every falling edge, so it is low from e3 to e5 and from e7 to e1.
-  // Only its own output feeds it, because a half-cycle path through decode
-  // logic misses 1.25 ns at the slow corner.
-  logic half;
+  // WINDOW LATCH
+  // Open while clock is low, so window follows count 01 from e3 to e5. count moves
+  // only while clock is high, and a late input only delays an edge. A latch clocks
+  // fewer devices than a register.
+  logic window_next;  // e2 to e4
+  logic window;       // e3 to e5
 
-  always_ff @(negedge clk or negedge run)
-    if (!run) half <= 1'b0;
-    else      half <= ~half;
+  sky130_fd_sc_hd__nor2b_1 window_gate (.A(count[1]), .B_N(count[0]), .Y(window_next));
+
+  sky130_fd_sc_hd__dlrtn_1 window_latch (.D(window_next), .GATE_N(clock), .RESET_B(run), .Q(window));
 
   // INPUT LATCHES
   // Open from e0 to e2, so the inputs must be valid before e2.
@@ -58,53 +74,51 @@ module sequencer (
       data_held  = data_in;
     end
 
-  // PHASES
-  logic az_open;  // e2 to e5 of a read
-
-  assign az_open = ~write_held & count[0] & ~(half & count[1]);
-
-  assign wen   = ~half & count[0] & write_held;
-  assign az    = ~az_open;
-  assign az_n  = az_open;
   assign din   = data_held;
   assign din_n = ~data_held;
 
+  // PHASE DRIVERS
+  // The phase lines come from kit gates placed here, because synthesis once folded
+  // the e3 edges into a deep shared decoder that put the wordline after sense
+  // enable at the slow corner. az_n follows az by one stage, so the dummy switch
+  // takes its charge after the switch has opened. Sense enable ends at e5, so the
+  // StrongARM reset kick falls at the start of the auto-zero window.
+  sky130_fd_sc_hd__buf_2    precharge_driver (.A(window), .X(pre_n));
+  sky130_fd_sc_hd__and2_2   sense_gate (.A(window), .B(count[1]), .X(sae));
+  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(window), .A2(window_next), .B1_N(write_held), .Y(az));
+  sky130_fd_sc_hd__inv_1    autozero_inverter (.A(az), .Y(az_n));
+
+  assign wen = window & write_held;
+
   // ROW SELECT
-  // Settled from e2, a half cycle before the wordline rises. A read select ends at e4.
-  logic [3:0] group_select_n;
+  // The wordlines are enabled from e3 to e4 on a read and to e5 on a write. The
+  // row bits settle while the input latches are open, when the enable is low.
+  logic       wordline_enable_n;
+  logic [3:0] group_mismatch;
+  logic [3:0] group_enable;
   logic [3:0] member_select;
 
+  sky130_fd_sc_hd__o21ai_1 wordline_gate (.A1(write_held), .A2(count1_n), .B1(window), .Y(wordline_enable_n));
+
   for (genvar index = 0; index < 4; index++) begin : select
-    assign group_select_n[index] = ~(count[0] & (write_held | ~count[1]) & (row_held[3:2] == index));
+    assign group_mismatch[index] = row_held[3:2] != index;
     assign member_select[index]  = row_held[1:0] == index;
   end
 
-  // PHASE DRIVERS
-  // The edges at e3 go from half through kit gates placed here, because synthesis
-  // merged them into a deep shared decoder that put the wordline after sense enable
-  // at the slow corner. half loads six gate inputs only, to keep its clock-rate
-  // switching small. Sense enable ends at e5, so the StrongARM reset kick falls at
-  // the start of the auto-zero window and not 2.5 ns before its release.
-  logic       count0_n;
-  logic [3:0] group_enable;
-
-  assign count0_n = ~count[0];
-
-  sky130_fd_sc_hd__nor2_2 precharge_gate (.A(half), .B(count0_n), .Y(pre_n));
-  sky130_fd_sc_hd__and3b_2 sense_gate   (.A_N(half), .B(count[1]), .C(count[0]), .X(sae));
-
   for (genvar group = 0; group < 4; group++) begin : row_group
-    sky130_fd_sc_hd__nor2_1 enable_gate (.A(half), .B(group_select_n[group]), .Y(group_enable[group]));
+    sky130_fd_sc_hd__nor2_1 enable_gate (.A(wordline_enable_n), .B(group_mismatch[group]), .Y(group_enable[group]));
     for (genvar member = 0; member < 4; member++) begin : row_member
-      sky130_fd_sc_hd__and2_2 wordline_gate (
+      sky130_fd_sc_hd__and2_2 wordline_driver (
         .A(group_enable[group]), .B(member_select[member]), .X(wl[4 * group + member]));
     end
   end
 
   // OUTPUT REGISTER
-  // Loaded at e0 after a read only, so a write never passes the latch state on.
-  always_ff @(posedge clk or negedge run)
-    if (!run)                                   data_out <= 1'b0;
-    else if (count == 2'b10 && !write_held)     data_out <= sa_q;
+  // Clocked by the fall of count[1], which is e0, so it loads once an access and
+  // not every cycle. The input latches open only after count[1] has fallen, so
+  // write_held still belongs to the access just ended.
+  always_ff @(negedge count[1] or negedge run)
+    if (!run)             data_out <= 1'b0;
+    else if (!write_held) data_out <= sa_q;
 
 endmodule
