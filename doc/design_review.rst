@@ -113,8 +113,8 @@ Findings on the plan
        mirrored dummy hookup.
      - plates bench on the extracted core, with a planted layout fault that
        drops the dummy hookup
-     - Not built yet. The core is not drawn, and the row, the bench and the
-       fault stand in ``signoff/pending``.
+     - Sim, extracted: 4.430 fF and 4.432 fF to ground (0.06%). The planted
+       fault that drops the dummy hookup reads 64%.
    * - 8
      - A column of about 1,000 MOSFETs over 640 ns may take 5 to 30 minutes
        a run, and all benches come to about 130 core-minutes.
@@ -193,6 +193,120 @@ Cases from the second reading
        sf and 12.08 at fs, against 12. At fs the offset budget comes to
        1.35 mV, and the measured offset sigma is 1.34 mV at worst.
 
+Cases of the review after the first landing
+-------------------------------------------
+
+The landed column was read again, netlists and waveforms, before the core was
+drawn. Each case below was fixed or is listed in ``signoff/pending`` with its
+best figure. "Sim" runs of the extracted core used a configuration equal to
+``signoff/cansense.toml``, and "extracted" means the sense core simulated is
+Magic's extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - #
+     - failing case
+     - fix
+     - covering run
+     - result
+   * - 14
+     - The read testbench fed the five register clock pins from its 1 kohm
+       source, so about 7 uA of clock power never reached vdd_seq. With a
+       kit clock buffer in the sequencer the total at tt was 127.1 uA
+       against 120 uA, and the toggling half-cycle register alone drew
+       14.5 uA.
+     - A ``clkbuf_1`` in the RTL drives every clock pin. A window latch open
+       while the clock is low replaces the half-cycle register, the output
+       register is clocked once per access, and the reset-release register
+       is kept with its clock gated off once it has released.
+     - read bench at tt with the breakdown, column bench at ss
+     - Sim on the schematic: 110.4 uA (sequencer 58.7 uA, column 7.6 uA,
+       sense core 44.1 uA). The column reads at ss, tt and ff with no
+       error. On the extracted core the total is 122.9 uA (sense core
+       54.4 uA, sequencer 60.9 uA), above the 120 uA row; see case 22.
+   * - 15
+     - The comb was sized against Magic alone. Magic and the calculator read
+       the kit's measured m1m2 finger cells 28% to 45% high, so the
+       32-finger comb is 38.7 fF in the kit's terms, and the gain at sense
+       enable at fs drops to 11.26.
+     - A fitted factor of 0.71 on Cs in the calculator, with its tests, and
+       the kit comparison in ``make combs``. The finger capacitor note gives
+       the table.
+     - ``make combs``, ``make calc-test``
+     - Corrected stack mode within 3% of the kit's two plain cells.
+   * - 16
+     - Over the kit's cap spread of 0.7 to 1.3, no comb holds both the gain
+       at sense enable at fs (needs Cs of about 55 fF or more) and the
+       auto-zero start-up residue at ss (about 64 fF or less).
+     - None in the comb alone. On the drawn core the rows are judged on
+       Magic's extraction, and the comb is sized for that (case 21).
+     - preamp and startup benches at fs and ss with Cs at 0.7 and 1.3 times
+       the corrected value
+     - Sim: gain 11.42 at fs and 0.7 Cs, residue 1.63 mV at ss and 1.3 Cs
+       (48 fingers). Listed in ``signoff/pending``.
+   * - 19
+     - signoff renames an inner net of the core only where the core stands
+       in the deck, so the column bench's probe of the preamplifier inputs
+       through the column would fail on the extraction.
+     - The inverter inputs are ports of the preamplifier, so ``inl`` and
+       ``inr`` are nets of ``sense_core`` itself, with the same name on the
+       schematic, the extraction and the drawn labels.
+     - column bench at ss on the extracted core
+     - Sim, extracted: 0 errors, preamplifier inputs from 0.042 V to
+       1.02 V under vdd + 0.3 V.
+   * - 20
+     - A plate figure summed over every net but the partner plate reads
+       matched when one plate couples to a signal net and the other to vss.
+     - The plates bench counts only vss and the substrate as ground and
+       prints the coupling to vdd and to signal nets beside it. Its tests
+       include a netlist where signal coupling hides a 10.5% mismatch to
+       ground.
+     - ``make bench-test``, plate row on the extracted core
+     - 15 tests pass. The drawn core's plates read 4.430 fF and 4.432 fF to
+       ground (0.06%).
+   * - 21
+     - On the extraction Magic's comb of 48 fingers is 80.9 fF, and the
+       start-up residue at ss read 3.2 mV against 0.5 mV.
+     - The drawn comb has 32 fingers (53.4 fF by Magic, 38.7 fF in the kit's
+       terms). The gain row it costs misses on the extraction at any size.
+     - startup bench on the extracted core, every corner
+     - Sim, extracted: 0.16 mV at ss and 0.10 mV at sf.
+   * - 22
+     - The drawn core's wiring roughly doubles the switched capacitance of
+       the StrongARM, so the sense core draws 54.4 uA at tt against
+       44.1 uA on the schematic, and the supply row reads 122.9 uA.
+     - Not fixed. A smaller clock PMOS is taken; a smaller tail (1.0 uA
+       less) and narrower inverters (4.5 uA less, start-up residue 0.82 mV
+       at ss) cost rows that hold, and dropping the p and q resets saved
+       0.65 uA. Listed with its best figure.
+     - read bench at tt on the extracted core
+     - Sim, extracted: 122.9 uA.
+   * - 23
+     - The preamplifier reaches a gain of 12.08 at sense enable at fs on the
+       schematic with 1 fF of estimated wire load. The drawn core adds
+       wiring on the inverter inputs and outputs, and the gain falls to
+       about 6.
+     - Not fixed. Inverters twice as wide reach only 8.8 on the extraction,
+       at 17 uA more supply current. Listed with its best figure. The
+       offset rows, which the gain protects, are held directly on the
+       extracted core.
+     - preamp bench on the extracted core, every corner
+     - Sim, extracted: 5.9 at fs with the 32-finger comb.
+   * - 24
+     - The wiring of the drawn core is not the same on its two halves. The
+       first balanced layout still read -2.1 mV to -3.8 mV of offset with
+       no mismatch, from unequal coupling of the latch, tail and output
+       nets to ``sae_n`` and the supplies.
+     - Crossing pairs of tracks get like neighbours and mirror-image spans,
+       ``sae_n`` runs midway between them, the clock PMOS is two mirrored
+       halves and the outer input-pair units are turned over.
+     - offset bench with no mismatch on the extracted core, every corner
+     - Sim, extracted: 0.02 mV (ss), 0.01 mV (sf), 0.35 mV (tt), 0.82 mV
+       (ff) and 0.92 mV (fs) against 0.5 mV. The two hot corners stay
+       listed.
+
 Changes to the plan
 -------------------
 
@@ -244,11 +358,37 @@ Changes to the plan
        budgets three, and the inverters draw 17.5 uA each at tt where the
        plan budgets 14 uA. The supply current at tt is 119.9 uA against
        120 uA.
-     - None yet. Dropping the reset-release register saved 2.8 uA but moved
-       the phases by a cycle at ss (see the design failures), so it stays.
-       The inverter current stays too, because the gain at sense enable is
-       12.08 at fs against 12.
+     - The sequencer was reworked after the first landing (case 14). The
+       reset-release register stays, because dropping it moved the phases by
+       a cycle at ss (see the design failures), and the inverter current
+       stays, because the start-up residue at ss needs it.
      - read bench at tt
-     - CI: 119.9 uA. The row is met with no margin, and the extracted core
-       will add wiring capacitance to the sense core and its drivers, so
-       this is the row most at risk when the core is drawn.
+     - First landing, CI: 119.9 uA. Now 110.4 uA on the schematic and
+       122.9 uA on the extracted core (case 22).
+   * - F
+     - With the core drawn as first planned, the StrongARM took 2.03 ns at
+       ss, -40 C from sense enable to its output at half supply, against
+       0.71 ns on the schematic, and missed the 1.25 ns sense pulse. The
+       latch nodes carried 15 fF of wiring each.
+     - The latch PMOS and NMOS share one row and face the input pair, tail
+       and clock PMOS across one channel. The clock inverter NMOS is 4 um,
+       the tail 12 um, the input pair 6 um (so the kick cancellers 0.63 um),
+       and the output inverters are skewed toward the edge of a decision,
+       their NMOS lvt.
+     - ``signoff run signoff/sense_core.toml`` (its own bench on the core
+       alone), split and bounce benches on the extracted core
+     - Sim, extracted: 0.93 ns at ss without bounce, and a 30 mV read under
+       bounce resolved at every corner.
+   * - G
+     - The split, bounce and offset benches held sense enable high past e5
+       and judged the outputs at 9.9 ns, 0.97 ns after sense enable rose
+       through its driver, where the column gives the StrongARM the whole
+       1.25 ns pulse. Near the threshold the buffered outputs had not moved
+       by then, and the bisections followed their small differences.
+     - Sense enable is a 1.25 ns pulse falling at e5 through the same
+       driver, a read counts when the outputs are half a supply apart 0.1 ns
+       before it falls, and the bisections read the sign on the latch
+       nodes at that time.
+     - split, bounce and offset benches, every corner
+     - Sim, extracted: bounce error 0.15 mV to 0.24 mV at every corner
+       (8 mV to 10.6 mV at ss before the bisection read the latch).

@@ -151,3 +151,84 @@ on the expected output, computed the delay from the failed measure, and
 ngspice's error voided the run instead of reporting ``read_ok = 0``. A fault
 that only crashes a bench is no catch. The output edge is now measured only
 after a good read.
+
+Clock power outside the sequencer supply
+----------------------------------------
+
+The read testbench drove the five register clock pins straight from its
+1 kohm source, so their charge never reached ``vdd_seq``. With a
+``clkbuf_1`` placed in the RTL, the sequencer drew 80.2 uA instead of
+73.2 uA, and the total at tt was 127.1 uA against 120 uA (a copy of the read
+testbench with an ammeter on each sequencer cell). The buffer now belongs to
+the sequencer, and the registers that moved every cycle were reworked: a
+window latch open while the clock is low replaces the half-cycle register,
+and the output register loads once per access.
+
+Inverter current bounded by the start-up residue
+-------------------------------------------------
+
+Lengthening the four inverter devices from 0.5 um to 0.6 um, with the
+StrongARM pair at 2 um to hold the gain, cut their current by 17%, but the
+start-up residue at ss rose from 0.23 mV to 1.07 mV. Narrowing the inverters
+by 10% instead gave 0.57 mV against 0.5 mV. The inverters were left as
+drawn.
+
+Gated clock on the window register saved nothing
+------------------------------------------------
+
+An ``or2`` that passed only the e3 and e5 falling edges to a toggling window
+register drew 9.6 uA with its gate and inverter, against 9.4 uA for a
+register that samples the count every cycle. It also moved the wordline from
+1.03 ns to 1.44 ns after e3 at ss. The window is now a latch open while the
+clock is low.
+
+Kit finger cells extracted as empty netlists
+--------------------------------------------
+
+Magic extracted the kit's metal-finger cells with zero capacitance, because
+each cell is marked as a device (``string device primitive``). The
+comparison in ``make combs`` now copies each cell into its own folder and
+drops the mark with ``property device {}`` before extracting. Loading a kit
+cell by its kit path also made Magic write its ``.ext`` file into the kit's
+own folder, so the script loads a copy and fails unless the file appears in
+its run folder.
+
+Comb sized against Magic alone
+------------------------------
+
+The calculator's stack mode agreed with Magic to 2.5%, but both read the
+kit's measured m1m2 finger cells 28% to 45% high. A 32-finger comb sized
+that way is 38.7 fF in the kit's terms and gives a gain at sense enable of
+11.26 at fs. A fitted factor of 0.71 now scales Cs in the calculator. Over
+the kit's cap spread no finger count holds both the gain at sense at fs and
+the start-up residue at ss, so both misses are listed in the finger
+capacitor note.
+
+Gain at sense enable under 12 at hot and slow points
+----------------------------------------------------
+
+The StrongARM input pair, widened to 6 um for the drawn core, loads the
+preamplifier outputs, and the 32-finger comb lowers k to 0.72 to 0.76. On
+the schematic the gain reached 10.0 to 11.3 at ss, sf and fs and at their
+125 C and 1.62 V crossings. A 4 um pair recovers about 1.2 of it, but the
+drawn core needs the wider pair for its decision time, and its own wiring
+halves the gain on the extraction, so the row is listed.
+
+A failed write read as a flipped cell
+-------------------------------------
+
+The first cell mismatch testbench judged each read against the data the
+previous write should have left, so a failed write also failed the read row
+and reported the high node as the bump. Each read now compares the cell just
+before and 3 ns after its own wordline, and takes the bump on whichever node
+was low. A write with no crossing voided the whole sample, because a failed
+measure that later lines use ends the run, so ``cross_one`` and ``cross_zero``
+are allowed to fail and ``write_ns`` is printed only when both writes
+flipped and held.
+
+Offset with no mismatch refused as unprefixed
+---------------------------------------------
+
+The symmetric schematic core ends its bisection 6 uV from zero, and signoff
+refused 0.0061 mV against 0.5 mV as probably not in millivolts. The offset
+testbench lists ``offset_abs_mv`` in ``as_printed``.

@@ -80,13 +80,33 @@ proc combs::pdkRoot {} {
     return [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 }
 
-# Draws and extracts one comb in its own folder, returns the netlist path
-proc combs::extract {folder name geometry} {
-    variable root
+# Runs a batch Magic script in its own folder and returns its log. The
+# script prints "MARKER error: ..." when one of its commands fails.
+proc combs::runMagic {folder script name marker} {
     set magicrc [file join [pdkRoot] sky130A libs.tech magic sky130A.magicrc]
     if {![file readable $magicrc]} {
         error "combs: no Magic startup file at $magicrc"
     }
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc [file tail $script] < /dev/null > [file tail $log] 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "combs: Magic failed on $name: $message (log $log)"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {[regexp "$marker error: (\[^\n\]*)" $output -> message]} {
+        error "combs: Magic script failed on $name: $message"
+    }
+    return $output
+}
+
+# Draws and extracts one comb in its own folder, returns the netlist path
+proc combs::extract {folder name geometry} {
+    variable root
 
     # Stale cells would be loaded and drawn over, so each run starts empty
     file delete -force $folder
@@ -117,26 +137,12 @@ quit -noprompt}
         @NAME@ $name @N@ $N @W@ $W @S@ $S @L@ $L @LAYER@ $layer @G@ $G @BUS@ $bus] $body]
     close $channel
 
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc [file tail $script] < /dev/null > [file tail $log] 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "combs: Magic failed on $name: $message (log $log)"
-    }
-
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {[regexp {comb error: ([^\n]*)} $output -> message]} {
-        error "combs: Magic script failed on $name: $message"
-    }
+    set output [runMagic $folder $script $name comb]
     if {![regexp {comb drc count (\d+)} $output -> count]} {
-        error "combs: no DRC count for $name (log $log)"
+        error "combs: no DRC count for $name (log [file join $folder $name.log])"
     }
     if {$count != 0} {
-        error "combs: $name has $count DRC errors (log $log)"
+        error "combs: $name has $count DRC errors (log [file join $folder $name.log])"
     }
     return [file join $folder $name.spice]
 }
@@ -145,12 +151,9 @@ quit -noprompt}
 
 # Extracts one of the kit's finger cells from a copy in its own folder, returns the netlist path
 proc combs::extractKit {folder cell} {
-    set magicrc [file join [pdkRoot] sky130A libs.tech magic sky130A.magicrc]
     set layout [file join [pdkRoot] sky130A libs.ref sky130_fd_pr mag $cell.mag]
-    foreach path [list $magicrc $layout] {
-        if {![file readable $path]} {
-            error "combs: cannot read $path"
-        }
+    if {![file readable $layout]} {
+        error "combs: cannot read $layout"
     }
     file delete -force $folder
     file mkdir $folder
@@ -172,20 +175,8 @@ proc combs::extractKit {folder cell} {
 quit -noprompt}]
     close $channel
 
+    runMagic $folder $script $cell kit
     set log [file join $folder $cell.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc [file tail $script] < /dev/null > [file tail $log] 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "combs: Magic failed on $cell: $message (log $log)"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {[regexp {kit error: ([^\n]*)} $output -> message]} {
-        error "combs: Magic script failed on $cell: $message"
-    }
 
     # Magic writes the extraction beside the layout it loaded, so a missing
     # file here means that it read the kit's own copy.
