@@ -246,6 +246,33 @@ Magic's extraction of the drawn core.
        the corrected value
      - Sim: gain 11.42 at fs and 0.7 Cs, residue 1.63 mV at ss and 1.3 Cs
        (48 fingers). Listed in ``signoff/pending``.
+   * - 17
+     - The corners were never crossed: slow and hot, fast and cold, fast and
+       hot at low supply, sf hot, fs cold and slow at high supply.
+     - Each block's shortest testbench run once at each crossing, outside CI,
+       in the corners note. Two cases became rows:
+       ``preamp_gain_at_sense_crossed`` and ``autozero_stability_crossed``,
+       each at both ends of the supply and temperature ranges at every
+       process corner.
+     - split, startup, preamp, azloop, cell and read benches at the six
+       crossings
+     - Sim on the schematic: every row holds at every crossing except the
+       gain at sense enable (10.07 at ss, 125 C, case 23). The phase margin
+       is 61.7 degrees at fs, -40 C. On the extracted core it is 53.8
+       degrees there, because the drawn core loads the preamplifier outputs
+       more. A feedback switch of three and four fingers gave 55.6 and 58.2
+       degrees, with the start-up residue at ss rising to 0.30 mV and
+       0.41 mV, so the two-finger switch is kept and the point is listed.
+   * - 18
+     - The 6T cell was judged without mismatch.
+     - The ``cell_mismatch`` testbench writes and reads one cell on the
+       whole bitline, 30 fixed-seed samples at sf and fs, -40 C and 125 C:
+       rows ``cell_write_mismatch`` (write within the 2.5 ns window),
+       ``cell_read_mismatch`` (no flip with both bitlines held precharged)
+       and the stretch row ``cell_read_bump``.
+     - ``cell_mismatch`` bench, 120 samples
+     - Sim on the schematic: worst write 1.254 ns (fs, 125 C), no flip in
+       120 samples, worst read bump 94.8 mV (fs, -40 C).
    * - 19
      - signoff renames an inner net of the core only where the core stands
        in the deck, so the column bench's probe of the preamplifier inputs
@@ -295,17 +322,21 @@ Magic's extraction of the drawn core.
      - preamp bench on the extracted core, every corner
      - Sim, extracted: 5.9 at fs with the 32-finger comb.
    * - 24
-     - The wiring of the drawn core is not the same on its two halves. The
+     - The offset row is a sigma about the mean, so a systematic offset
+       would pass unseen, and the wiring of the drawn core is not the same
+       on its two halves. The
        first balanced layout still read -2.1 mV to -3.8 mV of offset with
        no mismatch, from unequal coupling of the latch, tail and output
        nets to ``sae_n`` and the supplies.
      - Crossing pairs of tracks get like neighbours and mirror-image spans,
        ``sae_n`` runs midway between them, the clock PMOS is two mirrored
        halves and the outer input-pair units are turned over.
-     - offset bench with no mismatch on the extracted core, every corner
-     - Sim, extracted: 0.02 mV (ss), 0.01 mV (sf), 0.35 mV (tt), 0.82 mV
-       (ff) and 0.92 mV (fs) against 0.5 mV. The two hot corners stay
-       listed.
+     - rows ``offset_nominal`` (the offset with no mismatch, every corner)
+       and the stretch row ``offset_mean`` (the mean of the sigma row's own
+       samples), offset bench
+     - Sim on the schematic: 0.006 mV at every corner. Sim, extracted:
+       0.02 mV (ss), 0.01 mV (sf), 0.35 mV (tt), 0.82 mV (ff) and 0.92 mV
+       (fs) against 0.5 mV. The two hot corners stay listed.
 
 Changes to the plan
 -------------------

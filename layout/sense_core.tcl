@@ -6,7 +6,7 @@ namespace eval core {
     variable trackWidth 0.26
     variable stubWidth 0.23   ;# the width of the generator's own contact strips
     variable spineWidth 0.4
-    variable dummyTrim -1.8    ;# um taken off the reflected spine, set from the plates bench
+    variable dummyTrim -1.8    ;# um off the free ends of the reflected drops (less than 0 lengthens them), set from the plates bench
     variable gap 0.45         ;# between device outlines in a row
     variable cells {}
     variable terminals {}
