@@ -122,10 +122,10 @@ Findings on the plan
      - The column is timed at ss on its first landing, with a d_cosim
        fallback for the sequencer if one run exceeds 12 minutes.
      - wall time of one column run at ss and of the whole CI
-     - Sim column at ss, with one other column run beside it: 634 s.
-       CI on a clean clone, 8 cores: 1055 s in all, 1052 s of it in the
-       benches, with each column run taking about 14 minutes beside the
-       other runs. The d_cosim fallback is not needed.
+     - First landing: sim column at ss 634 s, and CI on a clean clone with
+       8 cores 1055 s. With the drawn core: CI on a clean clone, 8 cores,
+       524 s in all, each column corner 4.3 to 4.8 minutes beside the other
+       runs. The d_cosim fallback is not needed.
    * - 9
      - The SR latch has no reset, and ``data_out`` was loaded after every
        access, so a write could pass on an unknown latch state.
@@ -309,7 +309,7 @@ Magic's extraction of the drawn core.
        at ss) cost rows that hold, and dropping the p and q resets saved
        0.65 uA. Listed with its best figure.
      - read bench at tt on the extracted core
-     - Sim, extracted: 122.9 uA.
+     - CI, extracted: 122.9 uA.
    * - 23
      - The preamplifier reaches a gain of 12.08 at sense enable at fs on the
        schematic with 1 fF of estimated wire load. The drawn core adds
@@ -320,7 +320,7 @@ Magic's extraction of the drawn core.
        offset rows, which the gain protects, are held directly on the
        extracted core.
      - preamp bench on the extracted core, every corner
-     - Sim, extracted: 5.9 at fs with the 32-finger comb.
+     - CI, extracted: 5.13 at ss, 5.13 to 7.87 over the five corners.
    * - 24
      - The offset row is a sigma about the mean, so a systematic offset
        would pass unseen, and the wiring of the drawn core is not the same

@@ -26,49 +26,80 @@ amplifier.
 
 ## Results
 
-Every figure below comes from the schematic view: leaf cells netlisted by
-xschem, kit models, junction areas on every device and estimated wire loads.
-The sense core is not drawn yet, so no figure is from an extracted layout.
-"CI" is `signoff run signoff/cansense.toml` as run by `.ci/run` on a clean
-clone on 2026-12-25, and "sim" is one `signoff sim signoff/cansense.toml
-BENCH --corner CORNER` run. The corners are tt (1.8 V, 27 C), ss (1.62 V,
--40 C), ff (1.98 V, 125 C), sf (1.62 V, -40 C) and fs (1.62 V, 125 C).
+The sense core (preamplifier, its two finger capacitors and the StrongARM
+latch) is drawn in Magic. Every bench that holds the core simulates Magic's
+extraction of it, and the leaf cells, the column wiring and the sequencer are
+simulated from their schematics (xschem netlists and kit-cell SPICE, with
+junction areas and estimated wire loads). "CI" is `signoff run
+signoff/cansense.toml` as run by `.ci/run` on a clean clone on 2026-12-25.
+"Sim" is one `signoff sim signoff/cansense.toml BENCH --corner CORNER` run,
+and "first landing" is the CI run of the design before the core was drawn.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf
+(1.62 V, -40 C) and fs (1.62 V, 125 C).
 
-| row of the specification | limit | figure | where | view | run |
+![Drawn sense core](doc/sense_core_layout.png)
+
+The drawn core is 20.4 um by 57.2 um. The two combs sit at the bottom, each
+plate with its bitline below and its inverter input above, and the bitline
+plate carries a reflected copy of the input plate's hookup. Above them come
+the preamplifier row, the input pair and tail facing the latch row across
+one channel, and the output buffers. `signoff run signoff/sense_core.toml`
+ends SIGNOFF PASS: zero errors in KLayout's deck and Magic's full rules, an
+LVS match in netgen, and the core alone reading a 30 mV split at tt, ss and
+ff.
+
+| row of the specification | limit | extracted core (CI) | where | schematic | run of the schematic figure |
 |---|---|---|---|---|---|
-| column writes and reads the checkerboard and its inverse, tt | 0 errors | 0 | tt | schematic | CI |
-| the same at every corner | 0 errors | 0 | all five | schematic | CI |
-| offset sigma after auto-zero, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.34 mV | tt, 1.62 V, 125 C | schematic | CI |
-| error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.21 mV | ss | schematic | CI |
-| 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | schematic | CI |
-| wordline at 50% to valid latch output | 4.5 ns | 2.17 ns | ss, 1.62 V, -40 C | schematic | CI |
-| supply current, alternating reads | 120 uA | 119.9 uA | tt | schematic | CI |
-| auto-zero loop phase margin | 60 deg | 85.7 deg | fs | schematic | CI |
-| auto-zero start-up residue | 0.5 mV | 0.112 mV | ss | schematic | CI |
-| plate-to-ground match of each finger capacitor | 2% | not measured | | extracted layout | core not drawn |
-| model read time against the transistors | 10% | not measured | | model | model not built |
+| column writes and reads the checkerboard and its inverse, tt | 0 errors | 0 | tt | 0 | first landing |
+| the same at every corner | 0 errors | 0 | all five | 0 | first landing |
+| offset sigma after auto-zero, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.91 mV | ss, 1.62 V, 125 C | 1.34 mV | first landing |
+| error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.23 mV | fs | 0.21 mV | first landing |
+| 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | resolved | first landing |
+| wordline at 50% to valid latch output | 4.5 ns | 2.21 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
+| supply current, alternating reads | 120 uA | **122.9 uA, listed** | tt | 110.4 uA | sim read, tt |
+| auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
+| auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
+| plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
+| model read time against the transistors | 10% | not measured | | | model not built |
 | sequencer bench, reset test, routed slack and violations | 0 failures, 0 unknowns, slack of at least 0 ns, 0 violations | not measured | | | bench and flow not built |
 
+The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
+to 1.91 mV over the four points). The supply current is listed in
+`signoff/pending` with the attempts made. At tt it splits into 60.9 uA for
+the sequencer, 7.6 uA for the column and 54.4 uA for the sense core (sim
+read, tt, extracted core). On the schematic the sense core draws 44.1 uA, so
+the drawn core's wiring adds about 10 uA of switched current. The sequencer
+now pays for its own clock buffer, and fell from 73.2 uA to 58.7 uA on the
+schematic.
+
 The project holds further rows of its own, each from a case of the design
-review.
+review. Rows missed on the extracted core after recorded attempts are listed
+in `signoff/pending` with their best figure.
 
-| project row | limit | figure | where | run |
-|---|---|---|---|---|
-| gain k A at sense enable, 1.25 ns after a step at e3 | at least 12 | 12.08 | fs | CI |
-| bitline split at sense enable, whole column | at least 100 mV | 184 mV | fs | CI |
-| lowest bitline during a read | at least 1.0 V | 1.41 V | tt | CI |
-| lowest preamplifier input | at least -0.3 V | -0.18 V | sf | CI |
-| highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.84 V | fs | CI |
-| 30 mV split under 100 mV bounce, both polarities, before e5 | resolved | resolved | all five | CI |
-| bounce error, 10 fixed-seed mismatch samples | 3 mV | 1.18 mV | ss | CI |
-| read current of one cell | 40 uA to 60 uA | 47.5 uA | tt | CI |
-| read current of one cell, slow NMOS and cold | at least 15 uA | 39.6 uA | ss | CI |
+| project row | limit | extracted core (CI) | where |
+|---|---|---|---|
+| gain k A at sense enable, 1.25 ns after a step at e3 | at least 12 | **5.13, listed** | ss |
+| the same at both supply and temperature ends of every corner | at least 12 | **5.13, listed** | ss, 1.62 V, -40 C |
+| auto-zero phase margin at the same 20 points | at least 60 deg | **53.8 deg, listed** | fs, 1.62 V, -40 C |
+| offset with no mismatch | at most 0.5 mV | **0.92 mV, listed** (0.35 mV at tt, 0.03 mV at ss) | fs |
+| mean offset of the 30 samples (stretch) | within 0.5 mV | 0.46 mV | tt, 1.62 V, 125 C |
+| bitline split at sense enable, whole column | at least 100 mV | 152 mV | fs |
+| lowest bitline during a read | at least 1.0 V | 1.43 V | tt |
+| lowest preamplifier input | at least -0.3 V | -0.06 V | sf |
+| highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.80 V | fs |
+| 30 mV split under 100 mV bounce, both polarities, before sense enable falls | resolved | resolved | all five |
+| bounce error, 10 fixed-seed mismatch samples | 3 mV | 1.89 mV | ss |
+| read current of one cell | 40 uA to 60 uA | 47.5 uA | tt |
+| read current of one cell, slow NMOS and cold | at least 15 uA | 39.6 uA | ss |
+| cell write under mismatch, 30 samples at sf and fs, both temperature ends | within 2.5 ns | 1.31 ns | fs, 125 C |
+| cell holds its data on a read under mismatch, same samples | no flip | no flip | all 120 |
+| read bump of the low cell node (stretch) | 100 mV | 94.8 mV | fs, -40 C |
 
-The supply current at tt splits into 73.2 uA for the sequencer, 7.5 uA for
-the column and 39.2 uA for the sense core (CI). The supply current row is met
-with no margin, and the design review record says where the current goes over
-the plan. That record also holds the case behind each project row and the
-figures that cover it.
+The drawn core's two planted faults are caught in CI: dropping the bitline
+plate's dummy hookup moves the plate match to 64%, and a StrongARM input pair
+crossed in both the schematic and the layout (so LVS still matches) fails the
+30 mV split at every corner. The design review record holds the case behind
+each row, and the corners note holds the crossings of supply and temperature.
 
 ## Ports
 
@@ -91,30 +122,36 @@ e3 of the next access, and auto-zero is open only from e2 to e5 of a read.
 ## Using it
 
 The tools are those of the machine image: ngspice, xschem, Yosys, Magic,
-tclsh, make and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`). The
+netgen, tclsh, make and the SKY130 PDK under `$PDK_ROOT` (default
+`/opt/pdk`), with KLayout's Python module for the layout picture. The
 project also needs `signoff`, the sign-off command of this machine, which
 judges every figure against the locked limits. Only a run whose last line is
-SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, with the open
-rows listed in `signoff/pending`.
+SIGNOFF PASS is signed off. Today `signoff/sense_core.toml` ends SIGNOFF
+PASS and `signoff/cansense.toml` ends SIGNOFF OPEN, with the open rows listed
+in `signoff/pending`.
 
 ```
 make column    # the whole column at tt: writes, reads and prints what it read
-make test      # calculator tests, then signoff run on each configuration in signoff/
+make test      # calculator and plates tests, then signoff run on each configuration in signoff/
 ```
 
-`make combs` draws three finger-capacitor combs in Magic, extracts them and
-compares them with the sizing calculator. `.ci/run` installs what it is
-missing and runs `make test`.
+`make layout` draws the sense core with `layout/sense_core.tcl` in Magic and
+writes its GDS and LVS schematic under `build/`, and `make layout-png`
+renders the picture above from that GDS. `make combs` draws the
+finger-capacitor combs in Magic, extracts them and the kit's m1m2 finger
+cells, and compares them with the sizing calculator. `.ci/run` installs what
+it is missing and runs `make test`.
 
 ## Run times
 
-One column run at ss took 634 s with one other column run beside it (sim
-column, ss), under the 12 minutes past which the plan would drive the
-sequencer state through d_cosim. The whole CI on a clean clone with 8 cores
-took 1055 s, with the benches running side by side. In that run each column
-corner took about 14 minutes, each read run 3 to 4.5 minutes, each bounce run
-about a minute, each offset sample 10 s to 15 s, and the split, azloop,
-startup, preamp and cell benches a few seconds.
+The whole CI on a clean clone with 8 cores took 524 s on 2026-12-25, 509 s
+of it in the benches of the column configuration, run side by side. Only the
+column bench takes more than two minutes: 4.3 to 4.8 minutes a corner, with
+the five corners running together. Each read run takes about a minute, each
+bounce run 28 s to 38 s, each offset run 6 s to 10 s, and every other run a
+few seconds. The
+configuration of the drawn core alone (DRC, LVS, extraction and its bench)
+takes about 10 s.
 
 ## Layout of the repository
 
@@ -124,8 +161,9 @@ startup, preamp and cell benches a few seconds.
 | `spice/` | `sense_core` and `column`, the levels above the leaf cells |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its kit-cell SPICE netlist |
 | `calc/` | the finger-capacitor sizing calculator and its tcltest suite |
-| `layout/` | the Magic generator of finger-capacitor combs |
-| `benches/` | ngspice testbenches |
+| `layout/` | the Magic script of the drawn sense core, the comb generator, the comb and kit-cell comparison, and the picture renderer |
+| `benches/` | ngspice testbenches, the plates bench and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the finger-capacitor note, the design review record and the design failures |
+| `doc/` | the finger-capacitor note, the corners note, the design review record, the design failures and the layout picture |
 | `tests/cases/` | inputs written for the tests |
+| `tests/faults/` | the planted faults, each a patch with its first lines saying so |
