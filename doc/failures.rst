@@ -232,3 +232,50 @@ Offset with no mismatch refused as unprefixed
 The symmetric schematic core ends its bisection 6 uV from zero, and signoff
 refused 0.0061 mV against 0.5 mV as probably not in millivolts. The offset
 testbench lists ``offset_abs_mv`` in ``as_printed``.
+
+Supply current over its row on the extracted core
+-------------------------------------------------
+
+On the extracted core the supply current at tt is 122.9 uA against 120 uA
+(CI), although the schematic draws 110.4 uA. The wiring of the drawn core
+roughly doubles the capacitance that the StrongARM switches on every sense,
+which adds about 10 uA to the sense core. Three attempts were recorded, each
+on the extracted read testbench at tt. A tail of 8 um instead of 12 um saved
+1.0 uA and cost decision time that the read under bounce at ss needs. Inverters
+15% narrower saved 4.5 uA and raised the start-up residue at ss to 0.82 mV.
+Dropping the resets of ``p`` and ``q`` saved 0.65 uA. A clock PMOS of 1 um was
+kept. The row stays listed at 122.9 uA.
+
+Gain at sense enable on the extracted core
+------------------------------------------
+
+The wiring on the inverter inputs and outputs of the drawn core halves the
+gain that the preamplifier reaches by sense enable: 5.13 at ss and 5.13 to
+7.87 over the corners (CI), against 12. The attempts were the first drawn
+core (5.7 at fs), the preamplifier PMOS beside its NMOS with screened inputs
+(6.5 at fs), and inverters 1.3 and 2 times wider in the extracted netlist
+(7.4 and 8.8 at fs, for 10 uA and 34 uA more supply current). The row stays
+listed. The offset and bounce rows that the gain protects are held on the
+extracted core and met.
+
+Offset with no mismatch at the hot corners
+------------------------------------------
+
+The first drawn core read -2.1 mV to -3.8 mV of offset with no mismatch at
+1.62 V, from coupling that differed between its halves (symmetrizing the
+extracted capacitors brought it to 0.006 mV). Balanced crossing tracks,
+``sae_n`` midway between the pairs, a mirrored clock PMOS and turned-over
+pair units brought it within 0.32 mV there, and 0.92 mV at fs and 0.82 mV at
+ff (CI). Swapping the screens beside the latch tracks changed nothing,
+because the remaining 0.2 fF between ``latl`` and ``latr`` comes from their
+drops crossing different tracks. The row stays listed at 0.92 mV.
+
+Auto-zero phase margin at fs and cold on the extracted core
+------------------------------------------------------------
+
+The crossed row reads 53.8 degrees at fs, 1.62 V, -40 C on the extracted
+core against 60 degrees (61.7 on the schematic), because the drawn core loads
+the preamplifier outputs more. A feedback switch of three and of four
+fingers, with its dummy at half size, gave 55.6 and 58.2 degrees and raised
+the start-up residue at ss to 0.30 mV and 0.41 mV against 0.5 mV. The
+two-finger switch is kept and the point stays listed.
