@@ -6,7 +6,7 @@ namespace eval core {
     variable trackWidth 0.26
     variable stubWidth 0.23   ;# the width of the generator's own contact strips
     variable spineWidth 0.4
-    variable dummyTrim -1.8    ;# um off the free ends of the reflected drops (less than 0 lengthens them), set from the plates bench
+    variable dummyTrim -1.8   ;# um off the free ends of the reflected drops, less than 0 lengthens them
     variable gap 0.45         ;# between device outlines in a row
     variable cells {}
     variable terminals {}
@@ -351,13 +351,13 @@ proc core::checkSpans {spans} {
 }
 
 # FLOORPLAN
-# From the bottom: the two finger capacitors, the lvt NMOS of the
-# preamplifier, the PMOS row of the preamplifier and the latch (input pair,
-# tail, cross-coupled pair and kick cancellers), the latch NMOS with the
-# resets, the clock inverter and the output buffers, and the PMOS of the clock
-# inverter and buffers. The two PMOS rows are flipped, so the latch's PMOS and
-# NMOS meet in one channel. Spines on metal3 join a net's tracks; a right-hand
-# net's spine mirrors its left twin.
+# From the bottom: the two finger capacitors; the preamplifier row (inverters,
+# kick cancellers, feedback switches and their dummies); the flipped PMOS row
+# of the common-centroid input pair, its dummies and the tail; the latch row
+# (latch PMOS and NMOS, clock inverter and resets); and the flipped row of the
+# output buffers. The latch's drains and the pair's drains meet in one
+# channel. Spines on metal3 join a net's tracks, and a right-hand net's spine
+# mirrors its left twin.
 proc core::draw {} {
     variable trackY
     magic::load sense_core
@@ -440,6 +440,7 @@ proc core::draw {} {
     }]
 
     # SPINES
+    # Spines whose channels overlap stand at least 0.8 um apart.
     set spines {
         vdd -10.0 vss -9.2 inl -6.8 outl -3.6 sae_n -4.4 bufl1 -3.2
         bufl2 -2.4 p -2.4 latl -1.6
