@@ -688,7 +688,11 @@ covers:
   and R left alone
 - the generator's rectangles for a known comb, the half-turn symmetry of the
   design comb and its outline against the calculator's
-- the pi model's topology, its corrected values, and the design targets
+- the pi model's topology, its corrected values, and the design targets.
+  The target of a corrected Cs of 50 fF to 60 fF is a listed miss with the
+  32-finger comb (38.7 fF), so that test carries the ``listedMiss``
+  constraint, tcltest reports it as skipped under that name, and
+  ``signoff/pending`` lists it
 - the extraction reader on the netlists in ``tests/cases`` (both node orders,
   summed parallel capacitors, pF and aF values, the kit's plate names)
 - a missing or garbled dimension, layer, value or netlist, each of which must
