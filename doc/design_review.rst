@@ -124,7 +124,7 @@ Findings on the plan
      - wall time of one column run at ss and of the whole CI
      - First landing: sim column at ss 634 s, and CI on a clean clone with
        8 cores 1055 s. With the drawn core: CI on a clean clone, 8 cores,
-       524 s in all, each column corner 4.3 to 4.8 minutes beside the other
+       532 s in all, each column corner 4.3 to 4.8 minutes beside the other
        runs. The d_cosim fallback is not needed.
    * - 9
      - The SR latch has no reset, and ``data_out`` was loaded after every
