@@ -144,7 +144,7 @@ it is missing and runs `make test`.
 
 ## Run times
 
-The whole CI on a clean clone with 8 cores took 532 s on 2026-12-25, about 510 s
+The whole CI on a clean clone with 8 cores took 532 s on 2026-12-25, 516 s
 of it in the benches of the column configuration, run side by side. Only the
 column bench takes more than two minutes: 4.3 to 4.8 minutes a corner, with
 the five corners running together. Each read run takes about a minute, each
