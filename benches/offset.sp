@@ -96,7 +96,7 @@ while step lt 12
   let last = length(v(s_n)) - 1
   if time[last] gt 10.19n
     let half = v(vdd)[0] / 2
-  meas tran sae_fall when v(sae)=$&half fall=1
+    meas tran sae_fall when v(sae)=$&half fall=1
     let deadline = sae_fall - 100p
     meas tran latl_read find v(xdut.xsa.latl) at=$&deadline
     meas tran latr_read find v(xdut.xsa.latr) at=$&deadline

@@ -140,7 +140,7 @@ proc core::row {index base flip devices} {
             error "sense_core: device $name is neither centred, shared nor left"
         }
     }
-    set rowExtent($index) [list $x [expr {$y - $below}] [expr {$y + $above}]]
+    set rowExtent($index) [list [expr {$y - $below}] [expr {$y + $above}]]
     return [expr {$y + $above + 0.6}]
 }
 
@@ -510,7 +510,7 @@ proc core::dummyHookup {combHeight trim} {
 proc core::wells {index} {
     variable rowExtent
     variable items
-    lassign $rowExtent($index) extent bottom top
+    lassign $rowExtent($index) bottom top
     set run {}
     foreach item [concat [lsort -real -index 0 $items($index)] {{1e9 0 n}}] {
         lassign $item x half kind
