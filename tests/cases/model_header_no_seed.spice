@@ -1,0 +1,5 @@
+* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.temp 27
+.param vdd=1.8
