@@ -1,0 +1,139 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow reports.tcl]
+
+proc fail {message} {
+    puts stderr $message
+    exit 1
+}
+
+# Runs a tool with its output in a log, and shows the log's end if it fails
+proc run_logged {log args} {
+    if {[catch {exec {*}$args >& $log}]} {
+        set channel [open $log r]
+        set lines [split [string trimright [read $channel]] \n]
+        close $channel
+        puts stderr [join [lrange $lines end-30 end] \n]
+        fail "flow: [lindex $args 0] failed, log in $log"
+    }
+}
+
+# SETUP
+if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
+    fail "flow: FLOW_HOME does not name the ORFS flow folder"
+}
+set flow_home $env(FLOW_HOME)
+set netlist [file join $root build synth sequencer.v]
+if {![file isfile $netlist]} {
+    fail "flow: no synthesised netlist at $netlist (make all builds it)"
+}
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set work [file join $env(SIGNOFF_DIR) flow]
+} else {
+    set work [file join $root build flow]
+}
+file delete -force $work
+file mkdir $work
+set make [list make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
+    WORK_HOME=[file join $work orfs] FLOW_HOME=$flow_home]
+
+# FLOW
+set start [clock seconds]
+run_logged [file join $work flow.log] {*}$make finish drc
+set seconds [expr {[clock seconds] - $start}]
+
+set settings [dict create]
+set names {RESULTS_DIR REPORTS_DIR LOG_DIR TECH_LEF SC_LEF SLOW_LIB_FILES FAST_LIB_FILES TYPICAL_LIB_FILES}
+foreach line [split [exec {*}$make -s {*}[lmap name $names {string cat print- $name}]] \n] {
+    if {[regexp {^(\w+): (.*)$} $line -> name value]} {
+        dict set settings $name [string trim $value]
+    }
+}
+foreach name $names {
+    if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {
+        fail "flow: ORFS gives no $name"
+    }
+}
+set results [dict get $settings RESULTS_DIR]
+set reports [dict get $settings REPORTS_DIR]
+set logs [dict get $settings LOG_DIR]
+set env(TECH_LEF) [dict get $settings TECH_LEF]
+set env(SC_LEF) [dict get $settings SC_LEF]
+set env(SEQUENCER_SDC) [file join $root flow sequencer.sdc]
+
+# TIMING, ONE CORNER AT A TIME
+set env(TIMING_ODB) [file join $results 6_final.odb]
+set env(TIMING_SPEF) [file join $results 6_final.spef]
+foreach corner {slow fast} {
+    set env(TIMING_LIB) [dict get $settings [string toupper $corner]_LIB_FILES]
+    set env(TIMING_REPORT) [file join $work timing_$corner.rpt]
+    run_logged [file join $work timing_$corner.log] openroad -no_init -exit [file join $root flow timing.tcl]
+}
+
+# FIGURES
+if {[catch {
+    foreach corner {slow fast} {
+        set margins [flow::slack_margins [flow::read_report [file join $work timing_$corner.rpt]]]
+        dict set slack $corner [expr {min([dict get $margins setup], [dict get $margins hold])}]
+        lappend notes [format "%s Liberty (%s): worst setup margin %.3f ns, worst hold margin %.3f ns" \
+            $corner [file rootname [file tail [dict get $settings [string toupper $corner]_LIB_FILES]]] \
+            [dict get $margins setup] [dict get $margins hold]]
+    }
+
+    set route_log [flow::read_report [file join $logs 5_2_route.log]]
+    set router [flow::router_violations [flow::read_report [file join $reports 5_route_drc.rpt]]]
+    set router_total [flow::router_log_violations $route_log]
+    set antenna [flow::antenna_net_violations $route_log]
+    set klayout [flow::klayout_violations [flow::read_report [file join $reports 6_drc.lyrdb]]]
+    set violations [expr {max($router, $router_total) + $antenna + $klayout}]
+    lappend notes "router DRC $router (log $router_total), antenna nets $antenna, KLayout DRC $klayout"
+
+    set synthesised [flow::netlist_cells [flow::read_report $netlist]]
+    set routed [flow::netlist_cells [flow::read_report [file join $results 6_final.v]]]
+    set comparison [flow::compare_cells $synthesised $routed]
+} message]} {
+    fail $message
+}
+
+# KEPT GATES AND ADDED CELLS
+foreach name [dict get $comparison missing] {
+    puts stderr "flow: synthesised gate $name is missing from the routed netlist"
+}
+foreach change [dict get $comparison changed] {
+    puts stderr "flow: synthesised gate [lindex $change 0] changed from [lindex $change 1] to [lindex $change 2]"
+}
+if {[llength [dict get $comparison missing]] + [llength [dict get $comparison changed]] > 0} {
+    fail "flow: the routed netlist differs from the one that the column simulates"
+}
+lappend notes "kept gates: all [dict size $synthesised] synthesised gates with their own cells"
+
+set added [dict get $comparison added]
+if {[dict size $added] == 0} {
+    lappend notes "added cells: none"
+} else {
+    set env(POWER_LIB) [dict get $settings TYPICAL_LIB_FILES]
+    set env(POWER_ODB) [file join $results 6_final.odb]
+    set env(POWER_SPEF) [file join $results 6_final.spef]
+    set env(POWER_CELLS) [dict keys $added]
+    set env(POWER_REPORT) [file join $work power_tt.rpt]
+    run_logged [file join $work power_tt.log] openroad -no_init -exit [file join $root flow power.tcl]
+    if {[catch {flow::instance_power [flow::read_report $env(POWER_REPORT)]} power]} {
+        fail $power
+    }
+    lappend notes "added cells, supply current at tt, 1.8 V, 400 MHz from the typical Liberty\
+        (clock nets at the clock's rate, other nets one transition a cycle):"
+    dict for {name cell} $added {
+        if {![dict exists $power $name]} {
+            fail "flow: power report misses added cell $name"
+        }
+        lappend notes [format "added cell %s (%s): %.2f uA" $name $cell [expr {[dict get $power $name] / 1.8 * 1e6}]]
+    }
+}
+
+# PRINT
+puts "flow: ORFS ran in $seconds s, reports in $work"
+foreach note $notes {
+    puts "flow: $note"
+}
+puts [format "slack_slow_ns = %.3f" [dict get $slack slow]]
+puts [format "slack_fast_ns = %.3f" [dict get $slack fast]]
+puts "violations = $violations"
