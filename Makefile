@@ -1,16 +1,17 @@
 # PATHS AND TOOLS
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
-export PDK_ROOT PDK
+export PDK_ROOT PDK FLOW_HOME
 
 LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_latch
 CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test bench-test combs layout layout-png column test clean
+.PHONY: all cells calc-test bench-test combs layout layout-png column flow failrate plots test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -77,9 +78,58 @@ column: all
 	@status=0; signoff sim signoff/cansense.toml column --corner tt --out $(BUILD)/column || status=1; \
 	grep -h '^access' $(BUILD)/column/spec/column/tt/run.log || status=1; exit $$status
 
+# The sequencer through ORFS; the same run is the flow bench of the configuration.
+flow: all
+	tclsh flow/run.tcl
+
 test: all calc-test bench-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# FAILURE RATE
+# The model bench runs at each corner under signoff, and the model then counts
+# its read failures on the parameter file that the bench wrote there.
+FAILRATE_CONFIG ?= signoff/cansense.toml
+FAILRATE_CORNERS ?= tt ss ff sf fs
+FAILRATE_SPLITS ?= 2,4,6,8,10,15,20,30
+FAILRATE_DRAWS ?= 1000000
+FAILRATE_SEED ?= 1
+FAILRATE_BOUNCE_MV ?= 100
+PLOT_PYTHON ?= python3
+
+# signoff sim exits non-zero when a row is missed, so a finished run is told by
+# the last figure that the bench prints.
+failrate: all
+	@for corner in $(FAILRATE_CORNERS); do \
+	  run=$(BUILD)/failrate/$$corner/spec/model/$$corner; \
+	  rm -rf $(BUILD)/failrate/$$corner; \
+	  signoff sim $(FAILRATE_CONFIG) model --corner $$corner --out $(BUILD)/failrate/$$corner; \
+	  grep -q '^fail_10mv_draws = ' $$run/command.log && test -s $$run/read_path.params \
+	    || { echo "failrate: the model bench did not finish at $$corner"; exit 1; }; \
+	done
+	tclsh model/failrate.tcl doc/failrate.csv $(FAILRATE_DRAWS) $(FAILRATE_SEED) $(FAILRATE_BOUNCE_MV) $(FAILRATE_SPLITS) \
+	  $(foreach corner,$(FAILRATE_CORNERS),$(corner)=$(BUILD)/failrate/$(corner)/spec/model/$(corner)/read_path.params)
+	$(PLOT_PYTHON) model/plot_failrate.py doc/failrate.csv doc/failrate.png
+
+# DATASHEET PLOTS
+# The bounced read has a bench that no row judges, so it runs from a
+# configuration that adds it to the sign-off one. The delay plot reads the
+# parameter files of the last make failrate. signoff sim exits non-zero when
+# a row of the offset bench is missed, so the plot script counts the samples.
+PLOTS := $(BUILD)/plots
+OFFSET_POINT := --corner ss --at temp=125 --at vdd=1.62 --samples 30
+
+plots: all
+	@mkdir -p $(PLOTS)
+	printf 'include = "signoff/cansense.toml"\n\n[[bench]]\nname = "bounced_read"\ndeck = "benches/bounced_read.sp"\n' > $(PLOTS)/plots.toml
+	signoff sim $(PLOTS)/plots.toml bounced_read --corner ss --out $(PLOTS)/bounced_read
+	signoff sim signoff/cansense.toml offset $(OFFSET_POINT) --out $(PLOTS)/offset || true
+	$(PLOT_PYTHON) doc/plots.py bounced-read $(PLOTS)/bounced_read/spec/bounced_read/ss/bounced_read.txt \
+	  doc/bounced_read.png "signoff sim (bounced_read bench) --corner ss"
+	$(PLOT_PYTHON) doc/plots.py offset $(PLOTS)/offset/spec/offset "ss, 1.62 V, 125 C" \
+	  doc/offset_histogram.png "signoff sim signoff/cansense.toml offset $(OFFSET_POINT)"
+	$(PLOT_PYTHON) doc/plots.py delay doc/delay_split.png "make failrate (model bench, decision block run at each corner)" \
+	  $(foreach corner,$(FAILRATE_CORNERS),$(corner)=$(BUILD)/failrate/$(corner)/spec/model/$(corner)/read_path.params)
 
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,8 @@ and by hand calculation from the kit's files, with no simulation. A second
 reading of the plan later added three cases on rail bounce and on the gain
 reached at sense enable. Every case that held was fixed in the plan, the
 circuit or a testbench, and no limit of the specification was eased. The
-runs that cover findings 7, 9 and 10 come with parts that are not built yet. The design has since
+runs that cover findings 9 and 10 came with the sequencer's testbench and
+flow, which were built last. The design has since
 moved away from the plan in a few places, and each of those changes is
 listed in the last table with the failing case that forced it.
 
@@ -132,16 +133,24 @@ Findings on the plan
      - minor
      - ``data_out`` is loaded only at the e0 after a read.
      - Icarus reset test with ``sa_q`` unknown until the first sense
-     - The sequencer loads ``data_out`` only after reads. The reset test is
-       not built yet and stands in ``signoff/pending``.
+     - The sequencer loads ``data_out`` only after reads. CI: the reset
+       test releases ``rst_n`` at eight offsets from the clock edge and
+       counts 0 unknown outputs (row ``logic_reset``). It also checks that
+       ``sa_q`` is unknown at the e0 after each write, so a load there would
+       be seen (case 25).
    * - 10
      - A falling-edge register fed through decode logic misses the 1.25 ns
        half cycle at the slow Liberty corner.
      - minor
      - The falling-edge register toggles on its own output.
      - flow slack at the slow corner
-     - The sequencer's ``half`` register feeds only itself. The flow script
-       is not built yet and stands in ``signoff/pending``.
+     - The reworked sequencer has no falling-edge register. Its half-cycle
+       path runs from the counter through one gate into the window latch,
+       which is open while the clock is low. CI, routed, slow Liberty
+       (ss, 100 C, 1.60 V) with a 5% derate: the path reaches the latch
+       36 ps after it opens and leaves 0.86 ns of borrow, and the worst
+       slack of the whole sequencer is 0.035 ns (row
+       ``flow_slack_slow``).
 
 Cases from the second reading
 -----------------------------
@@ -337,6 +346,107 @@ Magic's extraction of the drawn core.
      - Sim on the schematic: 0.006 mV at every corner. Sim, extracted:
        0.02 mV (ss), 0.01 mV (sf), 0.35 mV (tt), 0.82 mV (ff) and 0.92 mV
        (fs) against 0.5 mV. The two hot corners stay listed.
+
+Cases from the model, the sequencer's testbench and its flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - #
+     - failing case
+     - fix
+     - covering run
+     - result
+   * - 25
+     - The reset test would not see an unknown latch state passed on after
+       a write. ``sa_q`` becomes known at each write's sense, where the
+       latch decides on nothing, and an unknown input makes the load
+       condition false in Icarus, which hides the bug.
+     - The inputs are valid from the first access, and the behavioural
+       column drives ``sa_q`` unknown before the first read's sense and
+       after every write's sense. Unknown outputs are counted on every clock
+       edge after the first access, for eight release times of ``rst_n``.
+       The test also checks that ``sa_q`` is unknown at the e0 after each
+       write.
+     - logic bench, and the planted fault ``data_out_after_write`` (the
+       output register loads at every e0)
+     - CI: 0 failures and 0 unknowns, and 464 unknowns under the fault.
+       One logic bench run on a patched copy also counted 268 failures.
+   * - 26
+     - The model's read time depends on its delay input alone, so a model
+       that ignored its offset and bounce inputs would pass its row. An
+       input device of the StrongARM drawn 4 um wide in place of 6 um, in
+       the schematic and the layout alike, moves the threshold to +7.9 mV at
+       tt and still passes DRC, LVS, the 30 mV split and the read-time row.
+     - Project row ``model_failrate``: the model's failure rate at a 10 mV
+       split under the 100 mV bounce, 100000 draws at tt, at most 160 ppm,
+       the rate of a sense amplifier at the 2.5 mV sigma limit with 1 mV of
+       bounce error.
+     - model bench at tt, and the planted fault ``narrow_input_device``
+     - CI: 30 ppm, the bound from the count (no read failed). Under the
+       fault, 11520 ppm.
+   * - 27
+     - At ss the SR latch output follows sense enable by 1.31 ns to 1.49 ns,
+       while the pulse is 1.09 ns wide, so a model judged on the latch
+       output misreads every read at ss.
+     - The model requires the StrongARM decision while sense enable is
+       high and lets the SR latch follow, as the latch holds the decision.
+     - model bench at ss
+     - CI: read time within 4.1% of the transistors at ss.
+   * - 28
+     - At ss the StrongARM needs 1.13 ns at 2 mV beyond its threshold,
+       against the 1.09 ns pulse. Under the 100 mV bounce, 330 ppm of sense
+       amplifiers misread a 10 mV split.
+     - None. The specification's split is 30 mV, where no failure was
+       counted at any corner in a million draws, and the failure-rate row
+       is held at tt, where the offset budget is set.
+     - ``make failrate``
+     - 330 ppm at 10 mV at ss, and at most 3 ppm (the bound) from 15 mV up
+       at every corner.
+   * - 29
+     - With the stock clock tree settings the flow put six ``clkbuf_8`` and
+       a dummy load behind the RTL's clock buffer on a four-sink clock,
+       about 139 uA at tt, more than the whole supply row, and none of it
+       in the netlist that the column simulates.
+     - The tree is built on ``clk`` only, so the RTL's ``clkbuf_1`` is the
+       whole tree. The flow fails if a synthesised gate changes, and lists
+       every cell that it adds with its current.
+     - flow bench
+     - CI: no cell added. The RTL's clock buffer draws 11.0 uA at tt by
+       ``report_power`` on the routed design.
+   * - 30
+     - The removal check of the output register's reset against the fall of
+       ``count[1]`` fails by 0.90 ns at the slow corner after placement. It
+       is never exercised, because ``run`` rises once, at the first e0,
+       while ``count[1]`` is held low.
+     - A hold false path to that one reset pin, with the reason in the SDC.
+       Its recovery check stays.
+     - flow bench
+     - CI: recovery slack 2.80 ns at the slow corner.
+   * - 31
+     - ``rst_n`` released at a falling edge leaves 35 ps of removal margin
+       at the reset-release register at the slow corner (0.55 ns through
+       the clock buffer and the clock gate, 0.66 ns of removal, in a
+       1.25 ns half cycle).
+     - None in the design. The port budget is a release 0 ns to 0.6 ns
+       after a falling edge, which the read and column benches keep.
+     - flow bench, row ``flow_slack_slow``
+     - CI: 0.035 ns at the slow corner, 0.112 ns at the fast one.
+   * - 32
+     - In zero-delay RTL simulation the output register's clock (the fall
+       of ``count[1]``) and the opening of the input latches fall in the
+       same time step, so a host that changed ``write_en`` before e0 would
+       make the load depend on the simulator's order.
+     - None. In gates the path through the latch is longer than the
+       register's hold time, and the host changes its inputs only after e0,
+       as the ports table says. The routed design's hold check covers it.
+     - flow bench (hold at both corners)
+     - CI: worst hold slack at the output register 0.957 ns at the slow
+       corner and 0.306 ns at the fast one. One ``report_checks`` run on a
+       routed layout of the same flow gave 1.20 ns and 0.40 ns for the path
+       from ``write_held``.
 
 Changes to the plan
 -------------------

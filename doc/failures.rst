@@ -279,3 +279,82 @@ the preamplifier outputs more. A feedback switch of three and of four
 fingers, with its dummy at half size, gave 55.6 and 58.2 degrees and raised
 the start-up residue at ss to 0.30 mV and 0.41 mV against 0.5 mV. The
 two-finger switch is kept and the point stays listed.
+
+Model read every read at ss as late
+-----------------------------------
+
+The first decision table of the read-path model held the delay from sense
+enable to the SR latch output, and the model required it before sense
+enable fell. At ss that delay is 1.31 ns to 1.49 ns against a sense pulse of
+1.09 ns, so the model called every read at ss unknown while the transistors
+read in 2.21 ns. The table now holds the StrongARM time, which must end
+while sense enable is high, and the SR latch time, which may follow it.
+
+Model decision table keyed by the preamplifier output
+-----------------------------------------------------
+
+The decision times were first looked up by the preamplifier output
+difference at sense enable. With an unbalanced input pair that difference is
+about 50 mV at the threshold, not zero, and a read of 0 at 2 mV beyond the
+threshold gave -50 mV and stopped the bench. Decision times are now looked
+up by the bitline input beyond the threshold, and the gain is the slope
+between the two smallest reads.
+
+Integer ratios in the model bench
+---------------------------------
+
+Tcl divided two printed integers as integers, so a gain of 2.95 came out as
+2. A test with integer points caught it, and every ratio is now taken in
+floating point.
+
+Model edges at the same instant
+-------------------------------
+
+The one-read testbench of the model drops the wordline as sense enable
+rises, and Icarus ran the sense process first, so the split read 0 mV. The
+model keeps the open wordline pulse and counts it up to the sense edge in
+either order. The split was also kept until the next wordline, so a sense
+with no wordline decided on the previous read. It is now cleared when sense
+enable falls, where precharge starts.
+
+Sequencer testbench saw unknown phases before reset
+---------------------------------------------------
+
+The first run of the sequencer testbench reported unknown wordlines at
+0.1 ns, because the reset-release register is unknown until ``rst_n`` is
+first asserted. The phase checks now start once reset has been asserted and
+the lines have settled.
+
+Kept gates in the stock flow
+----------------------------
+
+Marking every synthesised gate ``dont_touch`` before the floorplan kept all
+53 gates out of global connection (ODB-0383), and the clock tree step then
+stopped on the window latch (ODB-0370). With the gates kept, hold repair
+could not place a buffer in front of a kept gate (RSZ-3009) and stopped the
+clock tree step. The gates are now released for the power grid and clock
+tree steps and marked again after each, timing is repaired after the tree
+with setup repair limited to buffers, and the flow fails if any synthesised
+gate is missing or has another cell at the end.
+
+Stock clock tree on a four-sink clock
+-------------------------------------
+
+With the stock clock tree settings the flow put six ``clkbuf_8`` cells and a
+dummy load behind the RTL's ``clkbuf_1``, about 139 uA at tt for the
+buffers alone by ``report_power``, more than the whole supply row, and none
+of it in the netlist that the column simulates. The tree is now built on
+``clk`` only (``CTS_ARGS = -clk_nets clk``), so the RTL's clock buffer is the
+whole tree, and the flow lists every cell that it adds.
+
+Port budgets taken from a generated clock
+-----------------------------------------
+
+Input delays referred to a generated clock picked up its source latency
+(1.47 ns at the slow corner), and the input latches looked 0.70 ns late. The
+port budgets now count from a virtual clock with ideal edges at the ``clk``
+port. In a session with both corners loaded, the output register's derived
+clock also took the slow clock-to-output of ``count[1]`` at the fast corner
+and showed hold misses of -0.40 ns to -0.76 ns that neither corner shows
+alone, so the derived clocks are created only in the timing of the routed
+design, one corner at a time.

@@ -1,0 +1,640 @@
+cansense datasheet
+==================
+
+cansense is the read path of one SRAM column on SKY130 (sky130A, with
+sky130_fd_sc_hd for its logic), for the data memory of an automotive
+microcontroller. A 128-cell bitline pair is precharged, split by the
+selected cell and read by a preamplifier of two self-biased inverters,
+auto-zeroed through interdigital metal-finger capacitors. A StrongARM latch
+decides on the preamplifier outputs, a NAND SR latch holds the decision, and
+the sequencer registers it as ``data_out``. Each finger capacitor has an
+even finger count, so both plates see the same capacitance to ground and a
+bounce of the rails reaches the two preamplifier inputs as common mode. The
+column reads a 30 mV bitline split correctly from -40 C to 125 C while both
+rails bounce by 100 mV at sense enable. It is meant to replace the kit's
+plain latch-type sense amplifier.
+
+The sense core (preamplifier, both finger capacitors and the StrongARM) is
+drawn in Magic, checked by KLayout and Magic DRC and netgen LVS, and
+simulated from its extraction. The 16 transistor cells, the other 112 cells
+as loads, the precharge, the write driver and the SR latch are simulated
+from their xschem schematics with estimated wire loads, and the sequencer
+from its synthesised kit-cell netlist.
+
+Every figure below names its view (model, schematic or extracted layout)
+and the run that made it. "CI" is ``signoff run signoff/cansense.toml`` as
+run by ``.ci/run`` on a clean clone on 2026-12-25. "Sim" is one ``signoff
+sim signoff/cansense.toml BENCH --corner CORNER`` run of the committed
+design.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - supply (vdd_seq, vdd_col, vdd_sense)
+     - 1.62 V to 1.98 V
+   * - temperature
+     - -40 C to 125 C
+   * - clock
+     - 400 MHz, both edges used
+   * - access
+     - one read or write every four clock cycles (10 ns)
+   * - bitline
+     - 128 cells (16 simulated as transistors)
+   * - rail bounce at sense enable
+     - 100 mV, 200 ps edge, supply falling and ground rising
+   * - sign-off corners
+     - tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C),
+       sf (1.62 V, -40 C), fs (1.62 V, 125 C)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - 400 MHz clock. The rising edge that starts an access is e0
+   * - rst_n
+     - in
+     - reset, low active, asserted asynchronously. Released 0 ns to 0.6 ns
+       after a falling edge of clk. The next rising edge is e0 of the first
+       access
+   * - row[3:0]
+     - in
+     - row of the access, changed after e0 and valid before e2
+   * - write_en
+     - in
+     - high for a write, same timing as row
+   * - data_in
+     - in
+     - bit to write, same timing as row
+   * - data_out
+     - out
+     - bit read, loaded at the e0 after each read and held through writes
+   * - vdd_seq, vdd_col, vdd_sense
+     - supply
+     - sequencer, array and sense core. They are apart only so that the
+       read testbench can measure each
+   * - vss
+     - supply
+     - ground
+
+Access timing
+-------------
+
+An access is four clock cycles, eight half cycles of 1.25 ns. Edge e0 is the
+rising edge that starts it, and each later clock edge is one more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - on
+     - off
+   * - wordline of the selected row
+     - e3
+     - e4 on a read, e5 on a write
+   * - write enable (writes only)
+     - e3
+     - e5
+   * - sense enable
+     - e4
+     - e5
+   * - precharge and equalize (pre_n low)
+     - e5
+     - e3 of the next access
+   * - auto-zero closed
+     - e5
+     - e2 of the next read, held closed through writes
+   * - data_out loaded
+     - e0 after a read
+     -
+
+The phase drivers are kit gates, so each phase follows its clock edge by a
+gate delay. At tt the wordline reaches half supply 0.76 ns after e3 and
+sense enable 0.57 ns after e4, so the bitlines split for 1.06 ns before the
+StrongARM is clocked (sim read at tt).
+
+Specification rows
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 14 16 8
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - view
+     - run
+   * - Offset sigma after auto-zero, 30 fixed-seed samples at tt and ss, 1.62 V, -40 C and 125 C
+     - 2.5 mV
+     - 1.91 mV
+     - ss, 1.62 V, 125 C
+     - extracted core
+     - CI
+   * - Error from a 100 mV, 200 ps bounce of both rails at sense enable
+     - 3 mV
+     - 0.23 mV
+     - fs
+     - extracted core
+     - CI
+   * - 30 mV split through 1 kohm, wordline low, both polarities
+     - resolved
+     - resolved at all five corners
+     -
+     - extracted core
+     - CI
+   * - Wordline at 50% to valid latch output, ss, 1.62 V, -40 C and 125 C
+     - 4.5 ns
+     - 2.21 ns
+     - ss, -40 C
+     - extracted core, schematic column, kit-cell sequencer
+     - CI
+   * - Supply current, alternating reads every 10 ns, tt
+     - 120 uA
+     - **122.9 uA, missed and listed**
+     - tt
+     - extracted core, schematic column, kit-cell sequencer
+     - CI
+   * - Plate-to-ground match of each finger capacitor
+     - 2%
+     - 0.064%
+     -
+     - extracted layout
+     - CI
+   * - Model read time against the transistors, every corner
+     - 10%
+     - 4.1%
+     - ss
+     - model against extracted core
+     - CI
+   * - Column writes and reads the checkerboard and its inverse under bounce, tt
+     - 0 errors
+     - 0
+     -
+     - extracted core, schematic column, kit-cell sequencer
+     - CI
+   * - The same at every corner
+     - 0 errors
+     - 0 at all five corners
+     -
+     - extracted core, schematic column, kit-cell sequencer
+     - CI
+   * - Phase margin of each inverter in its auto-zero loop
+     - 60 deg
+     - 75.0 deg
+     - fs
+     - extracted core
+     - CI
+   * - Start-up residue at auto-zero release, from either rail
+     - 0.5 mV
+     - 0.163 mV
+     - ss
+     - extracted core
+     - CI
+   * - Sequencer testbench, failures
+     - 0
+     - 0
+     -
+     - RTL with the read-path model
+     - CI
+   * - Reset test, unknown outputs
+     - 0
+     - 0
+     -
+     - RTL with the read-path model
+     - CI
+   * - Worst slack, slow Liberty, 5% derate
+     - 0 ns or more
+     - 0.035 ns
+     - ss, 100 C, 1.60 V
+     - routed sequencer
+     - CI
+   * - Worst slack, fast Liberty, 5% derate
+     - 0 ns or more
+     - 0.112 ns
+     - ff, -40 C, 1.95 V
+     - routed sequencer
+     - CI
+   * - Routing and DRC violations
+     - 0
+     - 0
+     -
+     - routed sequencer
+     - CI
+   * - Offset sigma (stretch)
+     - 1.5 mV
+     - **1.91 mV, missed**
+     - ss, 1.62 V, 125 C
+     - extracted core
+     - CI
+   * - Bounce error (stretch)
+     - 1 mV
+     - 0.23 mV
+     - fs
+     - extracted core
+     - CI
+
+Project rows
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 14 16 8
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - view
+     - run
+   * - Model failure rate at a 10 mV split under the bounce, 100000 draws, tt
+     - 160 ppm
+     - 30 ppm, the bound 3/N (no read failed)
+     - tt
+     - model
+     - CI
+   * - Gain k A at sense enable, 1.25 ns after a step at e3
+     - 12
+     - **5.13, listed**
+     - ss
+     - extracted core
+     - CI
+   * - The same at both supply and temperature ends of every corner
+     - 12
+     - **5.13, listed**
+     - ss, 1.62 V, -40 C
+     - extracted core
+     - CI
+   * - Auto-zero phase margin at the same 20 points
+     - 60 deg
+     - **53.8 deg, listed**
+     - fs, 1.62 V, -40 C
+     - extracted core
+     - CI
+   * - Offset with no mismatch
+     - 0.5 mV
+     - **0.92 mV, listed**
+     - fs
+     - extracted core
+     - CI
+   * - Mean offset of the 30 samples (stretch)
+     - within 0.5 mV
+     - 0.46 mV
+     - tt, 1.62 V, 125 C
+     - extracted core
+     - CI
+   * - Bitline split at sense enable, whole column
+     - 100 mV or more
+     - 152 mV
+     - fs
+     - extracted core, schematic column
+     - CI
+   * - Lowest bitline during a read, tt
+     - 1.0 V or more
+     - 1.43 V
+     - tt
+     - schematic column
+     - CI
+   * - Lowest preamplifier input
+     - -0.3 V or more
+     - -0.06 V
+     - sf
+     - extracted core, schematic column
+     - CI
+   * - Highest preamplifier input, margin under vdd + 0.3 V
+     - 0 V or more
+     - 0.80 V
+     - fs
+     - extracted core, schematic column
+     - CI
+   * - 30 mV split under the bounce, both polarities, before sense enable falls
+     - resolved
+     - resolved at all five corners
+     -
+     - extracted core
+     - CI
+   * - Bounce error, 10 fixed-seed mismatch samples at tt and ss
+     - 3 mV
+     - 1.89 mV
+     - ss
+     - extracted core
+     - CI
+   * - Read current of one cell, tt
+     - 40 uA to 60 uA
+     - 47.5 uA
+     - tt
+     - schematic
+     - CI
+   * - Read current of one cell, ss and sf, -40 C
+     - 15 uA or more
+     - 39.6 uA
+     - ss
+     - schematic
+     - CI
+   * - Cell write under mismatch, 30 samples at sf and fs, -40 C and 125 C
+     - 2.5 ns
+     - 1.31 ns
+     - fs, 125 C
+     - schematic
+     - CI
+   * - Cell holds its data through a read under mismatch, same samples
+     - no flip
+     - no flip in 120 samples
+     -
+     - schematic
+     - CI
+   * - Read bump of the low cell node (stretch)
+     - 100 mV
+     - 94.8 mV
+     - fs, -40 C
+     - schematic
+     - CI
+
+Read-path model
+---------------
+
+The model (``model/read_path.sv``, real-number SystemVerilog in Icarus)
+follows the read through five equations. The bitline split grows as
+I_cell t / C_bl while the wordline is high. The sense amplifier sees the
+split less its own offset, drawn once per sense amplifier from a normal
+distribution, and less a bounce sensitivity times the rail step, also drawn
+per sense amplifier. The preamplifier reaches its gain at sense enable, and
+the StrongARM decides in a time that falls with the log of its input. A read
+fails when the decision has the wrong sign or the StrongARM has not decided
+when sense enable falls. The SR latch follows the StrongARM and may finish
+after sense enable has fallen.
+
+The model bench takes every parameter from block simulations at the corner,
+on the extracted core: the phase timing from the sequencer's kit-cell phase
+drivers with their column loads, the discharge rate from the bitline with
+one cell read, the decision times against split from the sense core and SR
+latch with the split set through 1 kohm, and the offset and bounce
+sensitivity from bisections with and without the bounce, once with no
+mismatch and on 20 fixed-seed mismatch samples (fewer than the offset row's
+30). It then compares the model's read time with its own run of the
+transistor read deck.
+
+.. list-table:: Model parameters and read time at each corner (model bench, CI)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - wordline 50% to sense enable 50% (ns)
+     - 1.06
+     - 0.93
+     - 1.12
+     - 0.94
+     - 1.04
+   * - sense enable width (ns)
+     - 1.17
+     - 1.09
+     - 1.17
+     - 1.10
+     - 1.17
+   * - bitline discharge rate (mV/ns)
+     - 282
+     - 226
+     - 320
+     - 302
+     - 147
+   * - gain at sense enable
+     - 8.71
+     - 6.13
+     - 8.38
+     - 6.94
+     - 6.28
+   * - offset with no mismatch (mV)
+     - 0.35
+     - 0.02
+     - 0.82
+     - 0.01
+     - 0.92
+   * - offset sigma, 20 samples (mV)
+     - 1.41
+     - 1.61
+     - 1.88
+     - 1.66
+     - 2.03
+   * - bounce error per 100 mV, no mismatch (mV)
+     - -0.15
+     - -0.22
+     - -0.18
+     - -0.17
+     - -0.23
+   * - bounce error sigma per 100 mV (mV)
+     - 0.36
+     - 1.03
+     - 0.23
+     - 1.02
+     - 0.46
+   * - split at sense enable, model (mV)
+     - 299
+     - 210
+     - 359
+     - 283
+     - 152
+   * - split at sense enable, transistors (mV)
+     - 299
+     - 209
+     - 359
+     - 282
+     - 152
+   * - read time, model (ns)
+     - 1.797
+     - 2.297
+     - 1.639
+     - 2.224
+     - 1.854
+   * - read time, transistors (ns)
+     - 1.763
+     - 2.207
+     - 1.622
+     - 2.152
+     - 1.832
+   * - read time error (%)
+     - 1.95
+     - 4.10
+     - 1.06
+     - 3.34
+     - 1.23
+   * - failures at 10 mV, 100000 draws (ppm)
+     - 30 (bound)
+     - 380
+     - 30 (bound)
+     - 30 (bound)
+     - 10
+
+The model's read time is the wordline-to-sense interval plus the decision
+time at the split that the discharge rate gives by sense enable. It is
+within 4.1% of the transistors at every corner. The read time depends on the
+delay input alone, so the failure rate at 10 mV carries the other two. At
+tt, ff and sf no sense amplifier of the 100000 failed (30 ppm is the bound
+from the count). At ss the StrongARM needs 0.95 ns to 1.13 ns of a 1.09 ns
+sense pulse, so small inputs run out of time there.
+
+Failure rate against split
+--------------------------
+
+``make failrate`` runs the model bench at each corner and then counts, over
+a million fixed-seed draws of sense amplifiers (seed 1), the reads of either
+value that fail at splits from 2 mV to 30 mV under the 100 mV bounce. A
+split where no read failed is given as the bound 3/N, 3 ppm, and never as
+zero. The table is ``doc/failrate.csv``.
+
+At 15 mV and above no read failed at any corner, so every corner reads a
+15 mV split under the bounce with fewer than 3 ppm of sense amplifiers
+failing, half the specification's 30 mV. At 10 mV the count is at most
+3 ppm at tt and ff, 1 ppm at sf, 4 ppm at fs and 330 ppm at ss, where the
+StrongARM is slow enough that small inputs miss the sense pulse (``make
+failrate``, run on 2026-12-25).
+
+.. image:: failrate.png
+
+Sequencer
+---------
+
+The sequencer is 53 cells of sky130_fd_sc_hd from Yosys, 11 of them
+registers and latches. The RTL places the clock buffer (``clkbuf_1``), the
+phase drivers and the window latch as kit cells, so their sizes are fixed.
+The stock ORFS flow starts from the same netlist that the transistor column
+simulates and keeps every one of those cells. Its die is 1717 um2, with a
+core of 1366 um2 set for 30% utilisation, and 15 tap cells.
+
+The flow adds no cell. Its clock tree is built on ``clk`` alone, so the
+RTL's clock buffer is the whole tree, and there is no hold repair, port
+buffer or resizing. The clock buffer draws 11.0 uA at tt by
+``report_power`` on the routed design (one run of ``flow/power.tcl``), which
+is part of the sequencer's 60.9 uA in the supply row. With the stock tree
+settings the flow would add six ``clkbuf_8``, about 139 uA at tt (design
+review record, case 29).
+
+.. list-table:: Routed sequencer (flow bench, CI)
+   :header-rows: 1
+
+   * - Liberty corner
+     - worst setup margin
+     - worst hold margin
+   * - slow (ss, 100 C, 1.60 V)
+     - 0.682 ns
+     - 0.035 ns (removal of ``rst_n``)
+   * - fast (ff, -40 C, 1.95 V)
+     - 0.273 ns
+     - 0.112 ns (removal of ``run``)
+
+Both corners are timed one at a time on the routed layout with its
+extracted parasitics and a 5% derate. A latch that borrows time shows a
+slack of zero, so its margin is the borrow left. The outputs that drive the
+column carry loads but no output delay, because their timing against the
+analog phases is judged by the transistor benches. The router and KLayout
+report no DRC violation and no antenna net.
+
+The testbench runs 384 accesses on the RTL with the read-path model at tt
+and a behavioural 16-row column: the checkerboard and its inverse over
+every row, then 320 random accesses from seed 1. It checks ``data_out``
+after each read and through each write, and every phase line on a 25 ps grid
+against the access timing. The reset test releases ``rst_n`` at eight
+offsets from the clock edge, with ``sa_q`` unknown before the first read's
+sense and after every write's sense, and counts unknown outputs on every
+clock edge after the first access. Both read 0 (logic bench, CI).
+
+Planted faults
+--------------
+
+Each fault is a patch applied to a copy of the project, which is then
+rebuilt and judged on one row.
+
+.. list-table:: Planted faults (CI)
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - row that catches it
+     - figure under the fault
+   * - ``crossed_input_pair``
+     - StrongARM input pair crossed, in the schematic and the layout
+     - 30 mV split
+     - not resolved at any corner
+   * - ``narrow_input_device``
+     - one StrongARM input device 4 um wide in place of 6 um, in both views
+     - model failure rate at 10 mV
+     - 11520 ppm
+   * - ``dropped_dummy_hookup``
+     - bitline-side plate without its dummy hookup, layout only
+     - plate match
+     - 63.8%
+   * - ``data_out_after_write``
+     - ``data_out`` loaded at every e0, after writes too
+     - reset test
+     - 464 unknown outputs
+
+Plots
+-----
+
+.. figure:: delay_split.png
+
+   Decision time of the extracted core against the split beyond its
+   threshold at each corner, from sense enable to the SR latch output, the
+   worse of the two values (``make failrate``, the model bench's decision
+   block run at each corner).
+
+.. figure:: offset_histogram.png
+
+   Input-referred offset after auto-zero of the 30 fixed-seed samples at
+   ss, 1.62 V, 125 C, the worst point of the offset row (``signoff sim
+   signoff/cansense.toml offset --corner ss --at temp=125 --at vdd=1.62
+   --samples 30``, extracted core).
+
+.. figure:: bounced_read.png
+
+   One 30 mV read with both rails bounced by 100 mV at sense enable at ss,
+   extracted core (``make plots``, bench ``bounced_read`` at ss). The
+   StrongARM decides 1.05 ns after sense enable, 0.1 ns before the pulse
+   ends, and the SR latch then holds the bit.
+
+.. figure:: failrate.png
+
+   Model read failures against split under the 100 mV bounce at each
+   corner (``make failrate``).
+
+.. figure:: sense_core_layout.png
+
+   The drawn sense core, 20.4 um by 57.2 um (``make layout-png``).
+
+Open items
+----------
+
+The open rows stand in ``signoff/pending`` with their best figure and the
+attempts made, and are also in the design failures note:
+
+- supply current, 122.9 uA at tt against 120 uA. The drawn core's wiring
+  adds about 10 uA of switched current to the StrongARM.
+- gain at sense enable, 5.13 at ss against 12, at the sign-off corners and
+  at the crossings. The offset rows that the gain protects are met on the
+  extracted core.
+- auto-zero phase margin at fs, 1.62 V, -40 C, 53.8 deg against 60.
+- offset with no mismatch, 0.92 mV at fs and 0.82 mV at ff against 0.5 mV.
+- the finger capacitor's design target of 50 fF to 60 fF and the kit's cap
+  spread of 0.7 to 1.3, which no comb meets for both the gain and the
+  start-up rows.
+
+The stretch offset sigma of 1.5 mV is missed (1.91 mV). At ss the StrongARM
+takes about 0.95 ns of the 1.09 ns sense pulse even for large inputs, so the
+30 mV read under the bounce there resolves with about 0.1 ns to spare. A
+1.2 V supply variant is not covered.

@@ -60,8 +60,9 @@ ff.
 | auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
 | auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
 | plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
-| model read time against the transistors | 10% | not measured | | | model not built |
-| sequencer bench, reset test, routed slack and violations | 0 failures, 0 unknowns, slack of at least 0 ns, 0 violations | not measured | | | bench and flow not built |
+| model read time against the transistors | 10% | 4.1% (model against the extracted core) | ss | | the model simulates no schematic |
+| sequencer bench and reset test (RTL in Icarus with the read-path model) | 0 failures, 0 unknowns | 0 and 0 | | | RTL only |
+| routed sequencer: worst slack at the slow and fast Liberty with a 5% derate, violations | at least 0 ns, 0 violations | 0.035 ns and 0.112 ns, 0 violations | slow | | routed layout only |
 
 The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
 to 1.91 mV over the four points). The supply current is listed in
@@ -78,6 +79,7 @@ in `signoff/pending` with their best figure.
 
 | project row | limit | extracted core (CI) | where |
 |---|---|---|---|
+| model failure rate at a 10 mV split under the bounce, 100000 draws | at most 160 ppm | 30 ppm, the bound from the count (no read failed) | tt |
 | gain k A at sense enable, 1.25 ns after a step at e3 | at least 12 | **5.13, listed** | ss |
 | the same at both supply and temperature ends of every corner | at least 12 | **5.13, listed** | ss, 1.62 V, -40 C |
 | auto-zero phase margin at the same 20 points | at least 60 deg | **53.8 deg, listed** | fs, 1.62 V, -40 C |
@@ -95,10 +97,18 @@ in `signoff/pending` with their best figure.
 | cell holds its data on a read under mismatch, same samples | no flip | no flip | all 120 |
 | read bump of the low cell node (stretch) | 100 mV | 94.8 mV | fs, -40 C |
 
-The drawn core's two planted faults are caught in CI: dropping the bitline
-plate's dummy hookup moves the plate match to 64%, and a StrongARM input pair
-crossed in both the schematic and the layout (so LVS still matches) fails the
-30 mV split at every corner. The design review record holds the case behind
+The four planted faults are caught in CI. Dropping the bitline plate's dummy
+hookup moves the plate match to 64%. A StrongARM input pair crossed in both
+the schematic and the layout (so LVS still matches) fails the 30 mV split at
+every corner. One StrongARM input device drawn 4 um wide in place of 6 um,
+again in both views, moves the offset by 7.9 mV at tt and the model's
+failure rate at 10 mV to 11520 ppm. A sequencer that loads `data_out` after
+writes too leaves 464 unknown outputs in the reset test.
+
+The datasheet (`doc/datasheet.rst`) gives the access timing, every row with
+the view and run behind it, the model's parameters at each corner, the
+failure rate against split (`doc/failrate.csv`), the routed sequencer and
+the plots. The design review record holds the case behind
 each row, and the corners note holds the crossings of supply and temperature.
 
 ## Ports
@@ -122,25 +132,32 @@ e3 of the next access, and auto-zero is open only from e2 to e5 of a read.
 ## Using it
 
 The tools are those of the machine image: ngspice, xschem, Yosys, Magic,
-netgen, tclsh, make and the SKY130 PDK under `$PDK_ROOT` (default
-`/opt/pdk`), with KLayout's Python module for the layout picture. The
-project also needs `signoff`, the sign-off command of this machine, which
-judges every figure against the locked limits. Only a run whose last line is
-SIGNOFF PASS is signed off. Today `signoff/sense_core.toml` ends SIGNOFF
-PASS and `signoff/cansense.toml` ends SIGNOFF OPEN, with the open rows listed
-in `signoff/pending`.
+netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), tclsh, make and the SKY130 PDK
+under `$PDK_ROOT` (default `/opt/pdk`), with KLayout's Python module for the
+layout picture. The project also needs `signoff`, the sign-off command of
+this machine, which judges every figure against the locked limits. Only a
+run whose last line is SIGNOFF PASS is signed off. Today
+`signoff/sense_core.toml` ends SIGNOFF PASS and `signoff/cansense.toml` ends
+SIGNOFF OPEN, with the open rows listed in `signoff/pending`.
 
 ```
 make column    # the whole column at tt: writes, reads and prints what it read
-make test      # calculator and plates tests, then signoff run on each configuration in signoff/
+make test      # calculator and bench tests, then signoff run on each configuration in signoff/
 ```
 
 `make layout` draws the sense core with `layout/sense_core.tcl` in Magic and
 writes its GDS and LVS schematic under `build/`, and `make layout-png`
 renders the picture above from that GDS. `make combs` draws the
 finger-capacitor combs in Magic, extracts them and the kit's m1m2 finger
-cells, and compares them with the sizing calculator. `.ci/run` installs what
-it is missing and runs `make test`.
+cells, and compares them with the sizing calculator. `make flow` runs the
+sequencer through the stock ORFS flow, as the flow bench does. `make
+failrate` runs the model bench at each corner and counts the model's read
+failures against split, and `make plots` draws the datasheet's plots. Both
+need matplotlib, which the machine image lacks, so they take the Python
+interpreter from `PLOT_PYTHON` (a virtual environment with matplotlib from
+PyPI served here). Neither runs in CI, and their outputs in `doc/` are
+committed. `.ci/run` installs what it is missing and runs `make test`.
 
 ## Run times
 
@@ -160,10 +177,13 @@ takes about 10 s.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | `sense_core` and `column`, the levels above the leaf cells |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its kit-cell SPICE netlist |
+| `tb/` | the sequencer's self-checking testbench, its reset test and the behavioural column |
+| `model/` | the real-number read-path model, its one-read testbench and the failure-rate count and plot |
+| `flow/` | the ORFS configuration, SDC and scripts of the sequencer's flow |
 | `calc/` | the finger-capacitor sizing calculator and its tcltest suite |
 | `layout/` | the Magic script of the drawn sense core, the comb generator, the comb and kit-cell comparison, and the picture renderer |
-| `benches/` | ngspice testbenches, the plates bench and its tests |
+| `benches/` | ngspice testbenches, the command benches (plates, model, logic) and their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the finger-capacitor note, the corners note, the design review record, the design failures and the layout picture |
+| `doc/` | the datasheet and its plots, the failure-rate table, the finger-capacitor note, the corners note, the design review record and the design failures |
 | `tests/cases/` | inputs written for the tests |
 | `tests/faults/` | the planted faults, each a patch with its first lines saying so |
