@@ -46,7 +46,7 @@ vbounce bounce 0 pwl(0 0
 * CLOCK AND RESET
 * Access n starts at e0 = 8.75 ns + n * 10 ns, the first rising edge after reset.
 vclk clk_source 0 pulse(0 {vdd} 1.25n 60p 60p 1.19n 2.5n)
-vrst rst_n_source 0 pwl(0 0 7.5n 0 7.58n {vdd})
+vrst rst_n_source 0 pwl(0 0 7.9n 0 7.98n {vdd})
 
 * ACCESS INPUTS
 * Each access takes its inputs at e7 of the access before, so they are

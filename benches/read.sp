@@ -12,7 +12,7 @@ vdd_sense vdd_sense 0 {vdd}
 * CLOCK AND RESET
 * Access n starts at e0 = 8.75 ns + n * 10 ns, the first rising edge after reset.
 vclk clk_source 0 pulse(0 {vdd} 1.25n 60p 60p 1.19n 2.5n)
-vrst rst_n_source 0 pwl(0 0 7.5n 0 7.58n {vdd})
+vrst rst_n_source 0 pwl(0 0 7.9n 0 7.98n {vdd})
 
 * ACCESS INPUTS
 * Even accesses read row 0 (holds 1) and odd accesses read row 1 (holds 0).

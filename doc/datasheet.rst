@@ -65,8 +65,8 @@ Ports
      - 400 MHz clock. The rising edge that starts an access is e0
    * - rst_n
      - in
-     - reset, low active, asserted asynchronously. Released 0 ns to 0.6 ns
-       after a falling edge of clk. The next rising edge is e0 of the first
+     - reset, low active, asserted asynchronously. Released 0.3 ns to
+       0.9 ns after a falling edge of clk. The next rising edge is e0 of the first
        access
    * - row[3:0]
      - in
@@ -215,15 +215,15 @@ Specification rows
      -
      - RTL with the read-path model
      - CI
-   * - Worst slack, slow Liberty, 5% derate
+   * - Worst slack, slow Liberty at -40 C and 100 C, 5% derate
      - 0 ns or more
-     - 0.035 ns
-     - ss, 100 C, 1.60 V
+     - 0.183 ns
+     - ss, -40 C, 1.60 V
      - routed sequencer
      - CI
-   * - Worst slack, fast Liberty, 5% derate
+   * - Worst slack, fast Liberty at -40 C and 100 C, 5% derate
      - 0 ns or more
-     - 0.112 ns
+     - 0.111 ns
      - ff, -40 C, 1.95 V
      - routed sequencer
      - CI
@@ -493,8 +493,9 @@ Failure rate against split
 --------------------------
 
 ``make failrate`` runs the model bench at each corner and then counts, over
-a million fixed-seed draws of sense amplifiers (seed 1), the reads of either
-value that fail at splits from 2 mV to 30 mV under the 100 mV bounce. A
+a million fixed-seed draws of sense amplifiers (seed 1), the sense
+amplifiers that misread either value at splits from 2 mV to 30 mV under the
+100 mV bounce. A
 split where no read failed is given as the bound 3/N, 3 ppm, and never as
 zero. The table is ``doc/failrate.csv``.
 
@@ -503,9 +504,7 @@ At 15 mV and above no read failed at any corner, so every corner reads a
 failing, half the specification's 30 mV. At 10 mV the count is at most
 3 ppm at tt and ff, 1 ppm at sf, 4 ppm at fs and 330 ppm at ss, where the
 StrongARM is slow enough that small inputs miss the sense pulse (``make
-failrate``, run on 2026-12-25).
-
-.. image:: failrate.png
+failrate``, run on 2026-12-25). The plot is under Plots below.
 
 Sequencer
 ---------
@@ -531,14 +530,20 @@ review record, case 29).
    * - Liberty corner
      - worst setup margin
      - worst hold margin
+   * - slow (ss, -40 C, 1.60 V)
+     - 0.727 ns
+     - 0.183 ns (removal of ``rst_n``)
    * - slow (ss, 100 C, 1.60 V)
-     - 0.682 ns
-     - 0.035 ns (removal of ``rst_n``)
+     - 0.680 ns
+     - 0.268 ns (removal of ``run``)
    * - fast (ff, -40 C, 1.95 V)
-     - 0.273 ns
-     - 0.112 ns (removal of ``run``)
+     - 0.272 ns
+     - 0.111 ns (removal of ``run``)
+   * - fast (ff, 100 C, 1.95 V)
+     - 0.283 ns
+     - 0.126 ns
 
-Both corners are timed one at a time on the routed layout with its
+Each corner is timed alone on the routed layout with its
 extracted parasitics and a 5% derate. A latch that borrows time shows a
 slack of zero, so its margin is the borrow left. The outputs that drive the
 column carry loads but no output delay, because their timing against the

@@ -124,9 +124,10 @@ Findings on the plan
        fallback for the sequencer if one run exceeds 12 minutes.
      - wall time of one column run at ss and of the whole CI
      - First landing: sim column at ss 634 s, and CI on a clean clone with
-       8 cores 1055 s. With the drawn core: CI on a clean clone, 8 cores,
-       532 s in all, each column corner 4.3 to 4.8 minutes beside the other
-       runs. The d_cosim fallback is not needed.
+       8 cores 1055 s. With the drawn core, the model, the logic bench and
+       the flow: CI on a clean clone, 8 cores, 851 s in all, each column
+       corner about 6.2 minutes and each model corner about 5 minutes
+       beside the other runs. The d_cosim fallback is not needed.
    * - 9
      - The SR latch has no reset, and ``data_out`` was loaded after every
        access, so a write could pass on an unknown latch state.
@@ -146,10 +147,10 @@ Findings on the plan
      - flow slack at the slow corner
      - The reworked sequencer has no falling-edge register. Its half-cycle
        path runs from the counter through one gate into the window latch,
-       which is open while the clock is low. CI, routed, slow Liberty
-       (ss, 100 C, 1.60 V) with a 5% derate: the path reaches the latch
-       36 ps after it opens and leaves 0.86 ns of borrow, and the worst
-       slack of the whole sequencer is 0.035 ns (row
+       which is open while the clock is low. CI, routed, slow Liberty at
+       -40 C (ss, 1.60 V) with a 5% derate: the path reaches the latch
+       0.16 ns after it opens and leaves 0.73 ns of borrow, and the worst
+       slack of the whole sequencer at the slow Liberty is 0.183 ns (row
        ``flow_slack_slow``).
 
 Cases from the second reading
@@ -426,14 +427,19 @@ Cases from the model, the sequencer's testbench and its flow
      - flow bench
      - CI: recovery slack 2.80 ns at the slow corner.
    * - 31
-     - ``rst_n`` released at a falling edge leaves 35 ps of removal margin
-       at the reset-release register at the slow corner (0.55 ns through
-       the clock buffer and the clock gate, 0.66 ns of removal, in a
-       1.25 ns half cycle).
-     - None in the design. The port budget is a release 0 ns to 0.6 ns
-       after a falling edge, which the read and column benches keep.
-     - flow bench, row ``flow_slack_slow``
-     - CI: 0.035 ns at the slow corner, 0.112 ns at the fast one.
+     - ``rst_n`` released at a falling edge misses the removal check of the
+       reset-release register by 0.13 ns at the slow Liberty at -40 C
+       (0.63 ns through the clock buffer and the clock gate and 0.74 ns of
+       removal, in a 1.25 ns half cycle). The flow had been timed at the
+       slow Liberty at 100 C alone, where the margin was 35 ps, while the
+       column's own slow corner is at -40 C.
+     - The flow times the routed design at both temperature ends of the
+       slow and fast Liberty and judges the worse. The port budget is a
+       release 0.3 ns to 0.9 ns after a falling edge, and the read and
+       column benches release ``rst_n`` 0.4 ns after one.
+     - flow bench, rows ``flow_slack_slow`` and ``flow_slack_fast``
+     - CI: 0.183 ns at the slow Liberty (removal of ``rst_n``, -40 C) and
+       0.111 ns at the fast one.
    * - 32
      - In zero-delay RTL simulation the output register's clock (the fall
        of ``count[1]``) and the opening of the input latches fall in the

@@ -358,3 +358,16 @@ clock also took the slow clock-to-output of ``count[1]`` at the fast corner
 and showed hold misses of -0.40 ns to -0.76 ns that neither corner shows
 alone, so the derived clocks are created only in the timing of the routed
 design, one corner at a time.
+
+Reset removal missed at the slow Liberty, cold
+----------------------------------------------
+
+The flow was first timed at the slow Liberty at 100 C only, where the
+removal check of ``rst_n`` at the reset-release register passed by 35 ps
+with a release at the falling edge of the clock. At the slow Liberty at
+-40 C, the temperature of the column's own slow corner, the register's
+clock arrives 0.63 ns late through the clock buffer and its gate and the
+removal time is 0.74 ns, so the check failed by 0.13 ns. The flow now times
+both temperature ends of the slow and fast Liberty, the port budget is a
+release 0.3 ns to 0.9 ns after a falling edge, and the read and column
+benches release ``rst_n`` 0.4 ns after one.

@@ -42,7 +42,8 @@ run_logged [file join $work flow.log] {*}$make finish drc
 set seconds [expr {[clock seconds] - $start}]
 
 set settings [dict create]
-set names {RESULTS_DIR REPORTS_DIR LOG_DIR TECH_LEF SC_LEF SLOW_LIB_FILES FAST_LIB_FILES TYPICAL_LIB_FILES}
+set names {RESULTS_DIR REPORTS_DIR LOG_DIR TECH_LEF SC_LEF SLOW_LIB_FILES SLOW_COLD_LIB_FILES
+    FAST_LIB_FILES FAST_HOT_LIB_FILES TYPICAL_LIB_FILES}
 foreach line [split [exec {*}$make -s {*}[lmap name $names {string cat print- $name}]] \n] {
     if {[regexp {^(\w+): (.*)$} $line -> name value]} {
         dict set settings $name [string trim $value]
@@ -61,19 +62,25 @@ set env(SC_LEF) [dict get $settings SC_LEF]
 set env(SEQUENCER_SDC) [file join $root flow sequencer.sdc]
 
 # TIMING, ONE CORNER AT A TIME
+# Each figure is the worse of the two temperature ends of its Liberty corner.
+set corners {slow slow slow_cold slow fast fast fast_hot fast}
 set env(TIMING_ODB) [file join $results 6_final.odb]
 set env(TIMING_SPEF) [file join $results 6_final.spef]
-foreach corner {slow fast} {
+foreach {corner figure} $corners {
     set env(TIMING_LIB) [dict get $settings [string toupper $corner]_LIB_FILES]
     set env(TIMING_REPORT) [file join $work timing_$corner.rpt]
     run_logged [file join $work timing_$corner.log] openroad -no_init -exit [file join $root flow timing.tcl]
 }
 
 # FIGURES
+set slack [dict create]
 if {[catch {
-    foreach corner {slow fast} {
+    foreach {corner figure} $corners {
         set margins [flow::slack_margins [flow::read_report [file join $work timing_$corner.rpt]]]
-        dict set slack $corner [expr {min([dict get $margins setup], [dict get $margins hold])}]
+        set worst [expr {min([dict get $margins setup], [dict get $margins hold])}]
+        if {![dict exists $slack $figure] || $worst < [dict get $slack $figure]} {
+            dict set slack $figure $worst
+        }
         lappend notes [format "%s Liberty (%s): worst setup margin %.3f ns, worst hold margin %.3f ns" \
             $corner [file rootname [file tail [dict get $settings [string toupper $corner]_LIB_FILES]]] \
             [dict get $margins setup] [dict get $margins hold]]

@@ -18,10 +18,13 @@ set_load 0.020 [get_ports {pre_n az az_n sae wen din din_n}]
 set_load 0.010 [get_ports data_out]
 
 # RESET
-# rst_n is released near a falling edge of clk, so the reset-release register
-# sees it half a cycle away from the rising edge that becomes e0.
-set_input_delay -clock clk -clock_fall -max 0.6 [get_ports rst_n]
-set_input_delay -clock clk -clock_fall -min 0.0 [get_ports rst_n]
+# rst_n is released 0.3 ns to 0.9 ns after a falling edge of clk, about half a
+# cycle from the rising edge that becomes e0. Released at the falling edge
+# itself, it misses the removal check of the reset-release register by 0.13 ns
+# at ss, -40 C, where that register's clock comes late through the clock
+# buffer and its gate.
+set_input_delay -clock clk -clock_fall -max 0.9 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports rst_n]
 
 # INPUTS
 # row, write_en and data_in change after e0 and must be valid by e2, when the

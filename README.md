@@ -62,7 +62,7 @@ ff.
 | plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
 | model read time against the transistors | 10% | 4.1% (model against the extracted core) | ss | | the model simulates no schematic |
 | sequencer bench and reset test (RTL in Icarus with the read-path model) | 0 failures, 0 unknowns | 0 and 0 | | | RTL only |
-| routed sequencer: worst slack at the slow and fast Liberty with a 5% derate, violations | at least 0 ns, 0 violations | 0.035 ns and 0.112 ns, 0 violations | slow | | routed layout only |
+| routed sequencer: worst slack at the slow and fast Liberty, each at -40 C and 100 C, with a 5% derate, violations | at least 0 ns, 0 violations | 0.183 ns and 0.111 ns, 0 violations | slow, -40 C | | routed layout only |
 
 The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
 to 1.91 mV over the four points). The supply current is listed in
@@ -116,7 +116,7 @@ each row, and the corners note holds the crossings of supply and temperature.
 | port | direction | function |
 |---|---|---|
 | clk | in | 400 MHz clock, one access every four cycles |
-| rst_n | in | reset, low active, asserted asynchronously. The first rising edge of clk after its release is e0 of the first access |
+| rst_n | in | reset, low active, asserted asynchronously and released 0.3 ns to 0.9 ns after a falling edge of clk. The next rising edge is e0 of the first access |
 | row[3:0] | in | row of the access, valid before e2 |
 | write_en | in | high for a write, valid before e2 |
 | data_in | in | bit to write, valid before e2 |
@@ -161,14 +161,17 @@ committed. `.ci/run` installs what it is missing and runs `make test`.
 
 ## Run times
 
-The whole CI on a clean clone with 8 cores took 532 s on 2026-12-25, 516 s
-of it in the benches of the column configuration, run side by side. Only the
-column bench takes more than two minutes: 4.3 to 4.8 minutes a corner, with
-the five corners running together. Each read run takes about a minute, each
-bounce run 28 s to 38 s, each offset run 6 s to 10 s, and every other run a
-few seconds. The
-configuration of the drawn core alone (DRC, LVS, extraction and its bench)
-takes about 10 s.
+The whole CI on a clean clone with 8 cores took 851 s on 2026-12-25, 720 s
+of it in the benches of the column configuration, run side by side, and
+123 s in its four planted faults. The longest runs are the column bench,
+about 6.2 minutes a corner with the five corners running together, and the
+model bench, about 5 minutes a corner (its ngspice decks, up to three at a
+time, and the model in Icarus). Each read run takes about two minutes, each
+bounce run 28 s to 38 s, each offset run 6 s to 10 s, the flow bench 65 s,
+the logic bench 4 s and every other run a few seconds. The configuration of
+the drawn core alone (DRC, LVS, extraction and its bench) takes about 10 s.
+`make failrate` took 18 minutes, most of it in the million draws at each
+corner, and `make plots` 33 s.
 
 ## Layout of the repository
 
