@@ -125,7 +125,7 @@ Findings on the plan
      - wall time of one column run at ss and of the whole CI
      - First landing: sim column at ss 634 s, and CI on a clean clone with
        8 cores 1055 s. With the drawn core, the model, the logic bench and
-       the flow: CI on a clean clone, 8 cores, 851 s in all, each column
+       the flow: CI on a clean clone, 8 cores, 821 s in all, each column
        corner about 6.2 minutes and each model corner about 5 minutes
        beside the other runs. The d_cosim fallback is not needed.
    * - 9

@@ -161,9 +161,9 @@ committed. `.ci/run` installs what it is missing and runs `make test`.
 
 ## Run times
 
-The whole CI on a clean clone with 8 cores took 851 s on 2026-12-25, 720 s
+The whole CI on a clean clone with 8 cores took 821 s on 2026-12-25, 689 s
 of it in the benches of the column configuration, run side by side, and
-123 s in its four planted faults. The longest runs are the column bench,
+126 s in its four planted faults. The longest runs are the column bench,
 about 6.2 minutes a corner with the five corners running together, and the
 model bench, about 5 minutes a corner (its ngspice decks, up to three at a
 time, and the model in Icarus). Each read run takes about two minutes, each
