@@ -182,10 +182,12 @@ proc model::read_deck {header netlist} {
 }
 
 # RUNS
-# ngspice runs, at most $parallel at once, each writing NAME.log beside NAME.sp. A run
-# listed in the dict follows lists the command that writes the deck of the next run
-# once its own log is in, and that run goes to the head of the queue.
-proc model::simulate {directory names {follows {}}} {
+# Runs at most $parallel at once, each writing NAME.log in the directory. A run is
+# ngspice on NAME.sp, unless program is given: a command prefix that returns the
+# command line of a run from its name. A run listed in the dict follows lists the
+# command that writes the deck of the next run once its own log is in, and that
+# run goes to the head of the queue.
+proc model::simulate {directory names {follows {}} {program {}}} {
     variable parallel
     variable running 0
     variable failed {}
@@ -193,11 +195,18 @@ proc model::simulate {directory names {follows {}}} {
     variable output
     variable queue $names
     variable after $follows
+    set tool ngspice
     while {$running > 0 || [llength $queue] > 0} {
         while {$running < $parallel && [llength $queue] > 0 && [llength $failed] == 0} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set channel [open "|[list ngspice -b [file join $directory $name.sp] 2>@1]" r]
+            if {$program eq ""} {
+                set command [list ngspice -b [file join $directory $name.sp]]
+            } else {
+                set command [{*}$program $name]
+            }
+            set tool [file tail [lindex $command 0]]
+            set channel [open "|[concat $command [list 2>@1]]" r]
             fconfigure $channel -blocking 0
             set output($name) ""
             fileevent $channel readable [list model::reap $channel $directory $name]
@@ -209,7 +218,7 @@ proc model::simulate {directory names {follows {}}} {
         vwait model::finished
     }
     if {[llength $failed] > 0} {
-        error "model: ngspice failed on [join $failed {, }]"
+        error "model: $tool failed on [join $failed {, }]"
     }
 }
 
@@ -250,10 +259,10 @@ proc model::log_figures {directory name} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {[catch {figures $text} message]} {
-        error "$message (in $name.log)"
+    if {[catch {figures $text} result]} {
+        error "$result (in $name.log)"
     }
-    return [figures $text]
+    return $result
 }
 
 # PHASE DRIVERS

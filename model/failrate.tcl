@@ -1,9 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches model.tcl]
 
-namespace eval failrate {
-    variable parallel 3
-}
+namespace eval failrate {}
 
 # Failure counts of the model at one corner, as {split failures ...}
 proc failrate::counts {output draws seed} {
@@ -39,12 +37,13 @@ proc failrate::table {results draws seed bounce} {
     return $text
 }
 
+# Command line of the count at one corner, for model::simulate
+proc failrate::command {binary files seed draws bounce splits corner} {
+    return [list vvp -n $binary +read_path=[dict get $files $corner] +read_path_seed=$seed \
+        +draws=$draws +bounce_mv=$bounce +splits_mv=$splits]
+}
+
 proc failrate::run {table draws seed bounce splits corners} {
-    variable parallel
-    variable running 0
-    variable finished 0
-    variable output
-    variable failed {}
     set build [file join $::root build failrate]
     file mkdir $build
     set binary [file join $build failrate.vvp]
@@ -52,7 +51,8 @@ proc failrate::run {table draws seed bounce splits corners} {
         [file join $::root model failrate.sv] 2>@1
 
     # COUNTS
-    set queue {}
+    # One run a corner, side by side, each writing CORNER.log in the build folder.
+    set files [dict create]
     foreach pair $corners {
         if {![regexp {^([a-z]+)=(.+)$} $pair -> corner parameters]} {
             error "failrate: expected CORNER=PARAMETER_FILE, got $pair"
@@ -60,51 +60,23 @@ proc failrate::run {table draws seed bounce splits corners} {
         if {![file readable $parameters]} {
             error "failrate: no parameter file for $corner at $parameters"
         }
-        lappend queue $corner $parameters
+        dict set files $corner $parameters
     }
-    set order [dict keys $queue]
-    while {[dict size $queue] > 0 || $running > 0} {
-        while {$running < $parallel && [dict size $queue] > 0} {
-            set corner [lindex [dict keys $queue] 0]
-            set parameters [dict get $queue $corner]
-            dict unset queue $corner
-            set channel [open "|[list vvp -n $binary +read_path=$parameters +read_path_seed=$seed \
-                +draws=$draws +bounce_mv=$bounce +splits_mv=$splits] 2>@1" r]
-            fconfigure $channel -blocking 0
-            set output($corner) ""
-            fileevent $channel readable [list failrate::reap $channel $corner]
-            incr running
-        }
-        vwait failrate::finished
-    }
-    if {[llength $failed] > 0} {
-        error "failrate: the count failed at [join $failed {, }]"
+    if {[catch {model::simulate $build [dict keys $files] {} \
+            [list failrate::command $binary $files $seed $draws $bounce $splits]} message]} {
+        error "failrate: the count failed ($message)"
     }
     set results {}
-    foreach corner $order {
-        if {[regexp -line {^(FATAL|ERROR|VVP ERROR)} $output($corner)]} {
-            error "failrate: the count failed at $corner\n$output($corner)"
+    dict for {corner parameters} $files {
+        set channel [open [file join $build $corner.log] r]
+        set output [read $channel]
+        close $channel
+        if {[regexp -line {^(FATAL|ERROR|VVP ERROR)} $output]} {
+            error "failrate: the count failed at $corner\n$output"
         }
-        lappend results $corner [counts $output($corner) $draws $seed]
+        lappend results $corner [counts $output $draws $seed]
     }
     model::write $table [table $results $draws $seed $bounce]
-}
-
-proc failrate::reap {channel corner} {
-    variable running
-    variable finished
-    variable output
-    variable failed
-    append output($corner) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend failed $corner
-    }
-    incr running -1
-    incr finished
 }
 
 # MAIN
