@@ -9,9 +9,10 @@ export PDK_ROOT PDK FLOW_HOME
 
 LEAF_CELLS := sram_cell cell_load precharge write_driver preamp strongarm sr_latch
 CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_CELLS := signoff/kit_cells.toml
+CONFIGS := $(filter-out %.limits.toml $(KIT_CELLS),$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test bench-test combs layout layout-png column flow failrate plots test clean
+.PHONY: all cells calc-test bench-test kit-cells kit-cells-check combs layout layout-png column flow failrate plots test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -73,6 +74,17 @@ $(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl -l $(BUILD)/synth/yosys.log
 	tclsh synth/to_spice.tcl $(BUILD)/synth/sequencer.v > $@.tmp && mv $@.tmp $@
 
+# KIT CELLS
+# signoff simulates a kit cell from its extracted layout only where the
+# configuration has an entry for it, so the check fails on a cell without one.
+KIT_CELL_SOURCES = $(BUILD)/spice/sequencer.spice $(wildcard benches/*.sp benches/*.inc) benches/model.tcl
+
+kit-cells: $(BUILD)/spice/sequencer.spice
+	tclsh synth/kit_cells.tcl write $(KIT_CELL_SOURCES) > $(KIT_CELLS).tmp && mv $(KIT_CELLS).tmp $(KIT_CELLS)
+
+kit-cells-check: $(BUILD)/spice/sequencer.spice
+	tclsh synth/kit_cells.tcl check $(KIT_CELLS) signoff/cansense.toml $(KIT_CELL_SOURCES)
+
 # RUNS
 column: all
 	@status=0; signoff sim signoff/cansense.toml column --corner tt --out $(BUILD)/column || status=1; \
@@ -82,7 +94,7 @@ column: all
 flow: all
 	tclsh flow/run.tcl
 
-test: all calc-test bench-test
+test: all calc-test bench-test kit-cells-check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

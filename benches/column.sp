@@ -86,7 +86,7 @@ rwrite write_en_source write_en 1k
 rdata data_in_source data_in 1k
 
 * COLUMN
-xcol clk rst_n row3 row2 row1 row0 write_en data_in data_out vdd vdd vdd vss column
+xcol clk rst_n row3 row2 row1 row0 write_en data_in data_out vdd vdd vdd vdd vdd vdd vss column
 cdata_out data_out 0 10f
 
 .control

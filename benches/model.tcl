@@ -156,13 +156,10 @@ proc model::mismatch_header {header seed path} {
     write $path $text
 }
 
+# The kit cells come in the netlist, extracted from their layouts, because the
+# configuration lists them in this bench's cell key.
 proc model::includes {header netlist} {
-    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set cells [file join $kit sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    if {![file readable $cells]} {
-        error "model: no kit standard-cell SPICE at $cells"
-    }
-    return ".include $header\n.include $netlist\n.include $cells\n"
+    return ".include $header\n.include $netlist\n"
 }
 
 # The read deck of the read bench, with its includes made absolute
@@ -290,7 +287,7 @@ rdata data_in 0 1k
 
 xseq clk rst_n row3 row2 row1 row0 write_en data_in sa_q pre_n az az_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wen din din_n sae data_out vdd 0 sequencer
++ wen din din_n sae data_out vdd vdd vdd vdd 0 sequencer
 
 * LOADS
 vbl bl 0 {vdd}

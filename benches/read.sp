@@ -4,8 +4,12 @@ cansense read: alternating reads of a stored 1 and a stored 0
 .include build/spice/sequencer.spice
 
 * SUPPLIES
-* Separate sources, so the sequencer, the array and the sense core are measured apart.
-vdd_seq vdd_seq 0 {vdd}
+* Separate sources, so each group of the sequencer, the array and the sense
+* core are measured apart.
+vdd_core vdd_core 0 {vdd}
+vdd_access vdd_access 0 {vdd}
+vdd_phase vdd_phase 0 {vdd}
+vdd_wordline vdd_wordline 0 {vdd}
 vdd_col vdd_col 0 {vdd}
 vdd_sense vdd_sense 0 {vdd}
 
@@ -27,7 +31,8 @@ rwrite write_en 0 1k
 rdata data_in 0 1k
 
 * COLUMN
-xcol clk rst_n row3 row2 row1 row0 write_en data_in data_out vdd_seq vdd_col vdd_sense 0 column
+xcol clk rst_n row3 row2 row1 row0 write_en data_in data_out
++ vdd_core vdd_access vdd_phase vdd_wordline vdd_col vdd_sense 0 column
 cdata_out data_out 0 10f
 
 * STORED DATA
@@ -37,10 +42,11 @@ cdata_out data_out 0 10f
 
 .control
 set num_threads=1
-save v(xcol.wl0) v(xcol.wl1) v(xcol.sae) v(xcol.sa_q) v(xcol.bl) v(xcol.blb) v(vdd_seq) i(vdd_seq) i(vdd_col) i(vdd_sense)
+save v(xcol.wl0) v(xcol.wl1) v(xcol.sae) v(xcol.sa_q) v(xcol.bl) v(xcol.blb) v(vdd_core)
++ i(vdd_core) i(vdd_access) i(vdd_phase) i(vdd_wordline) i(vdd_col) i(vdd_sense)
 tran 10p 90n
 
-let vnominal = v(vdd_seq)[0]
+let vnominal = v(vdd_core)[0]
 let half = vnominal / 2
 let delay_worst = 0
 let split_smallest = 1e9
@@ -109,19 +115,16 @@ end
 
 * SUPPLY CURRENT
 * Averaged over accesses 2 to 7, three reads of each value.
-let i_seq = 1e9
-let i_col = 1e9
-let i_sense = 1e9
-meas tran i_seq avg i(vdd_seq) from=28.75n to=88.75n
-meas tran i_col avg i(vdd_col) from=28.75n to=88.75n
-meas tran i_sense avg i(vdd_sense) from=28.75n to=88.75n
-if i_seq gt 1e6 | i_col gt 1e6 | i_sense gt 1e6
-  echo "supply current not found"
-  quit 1
+foreach source core access phase wordline col sense
+  let i_$source = 1e9
+  meas tran i_$source avg i(vdd_$source) from=28.75n to=88.75n
+  if i_$source gt 1e6
+    echo "supply current of vdd_$source not found"
+    quit 1
+  end
+  let idd_$source = -1e6 * i_$source
 end
-let idd_seq = -1e6 * i_seq
-let idd_col = -1e6 * i_col
-let idd_sense = -1e6 * i_sense
+let idd_seq = idd_core + idd_access + idd_phase + idd_wordline
 let idd = idd_seq + idd_col + idd_sense
 let delay_ns = 1e9 * delay_worst
 let split_mv = 1e3 * split_smallest
@@ -129,6 +132,10 @@ let split_mv = 1e3 * split_smallest
 echo "delay_ns = $&delay_ns"
 echo "idd_ua = $&idd"
 echo "idd_seq_ua = $&idd_seq"
+echo "idd_core_ua = $&idd_core"
+echo "idd_access_ua = $&idd_access"
+echo "idd_phase_ua = $&idd_phase"
+echo "idd_wordline_ua = $&idd_wordline"
 echo "idd_col_ua = $&idd_col"
 echo "idd_sense_ua = $&idd_sense"
 echo "bl_min_v = $&bitline_low"

@@ -1,9 +1,10 @@
-.subckt column clk rst_n row3 row2 row1 row0 write_en data_in data_out vdd_seq vdd_col vdd_sense vss
+.subckt column clk rst_n row3 row2 row1 row0 write_en data_in data_out
++ vdd_core vdd_access vdd_phase vdd_wordline vdd_col vdd_sense vss
 
 * SEQUENCER
 xseq clk rst_n row3 row2 row1 row0 write_en data_in sa_q pre_n az az_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wen din din_n sae data_out vdd_seq vss sequencer
++ wen din din_n sae data_out vdd_core vdd_access vdd_phase vdd_wordline vss sequencer
 
 * CELLS
 xcell0 bl blb wl0 vdd_col vss sram_cell

@@ -3,8 +3,17 @@
 
 set ports {clk rst_n row3 row2 row1 row0 write_en data_in sa_q pre_n az az_n
   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-  wen din din_n sae data_out vdd vss}
-array set supply {VPWR vdd VPB vdd VGND vss VNB vss}
+  wen din din_n sae data_out vdd_core vdd_access vdd_phase vdd_wordline vss}
+
+# SUPPLY GROUPS
+# Each cell takes its supply by the net that it drives, so the read testbench
+# can measure each group from its own source. Cells driving other nets belong
+# to the once-an-access logic.
+set groups {
+  core     {clock run_clock run count0 count1 count1_n window_next window}
+  phase    {pre_n sae az az_n wen}
+  wordline {wordline_enable_n group_enable* wl*}
+}
 
 proc net_name {text} {
   set text [string trim $text]
@@ -59,6 +68,25 @@ foreach {match cell instance connections} [regexp -all -inline \
   foreach {all name net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $connections] {
     set pin($name) [net_name $net]
   }
+  # The kit lists outputs last; conb_1 may use only one of its two.
+  set output ""
+  foreach name $order($cell) {
+    if {[info exists pin($name)]} {
+      set output $name
+    }
+  }
+  if {$output eq ""} {
+    error "$instance: no pin of $cell is connected"
+  }
+  set group access
+  foreach {name patterns} $groups {
+    foreach pattern $patterns {
+      if {[string match $pattern $pin($output)]} {
+        set group $name
+      }
+    }
+  }
+  array set supply [list VPWR vdd_$group VPB vdd_$group VGND vss VNB vss]
   set nodes {}
   foreach name $order($cell) {
     if {[info exists supply($name)]} {
