@@ -12,7 +12,7 @@ CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 KIT_CELLS := signoff/kit_cells.toml
 CONFIGS := $(filter-out %.limits.toml $(KIT_CELLS),$(wildcard signoff/*.toml))
 
-.PHONY: all cells calc-test bench-test kit-cells kit-cells-check combs layout layout-png column flow failrate plots test clean
+.PHONY: all synth cells calc-test bench-test kit-cells kit-cells-check combs layout layout-png column flow failrate plots test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -69,10 +69,18 @@ layout-png: $(BUILD)/layout/sense_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/sense_core_layout.png 480
 
 # SEQUENCER
-$(BUILD)/spice/sequencer.spice: rtl/sequencer.sv synth/synth.tcl synth/to_spice.tcl
-	@mkdir -p $(BUILD)/synth $(@D)
+# The SPICE netlist carries the wire loads that the flow estimates from the
+# routed sequencer (tclsh flow/run.tcl --write-wire-loads rewrites the table),
+# so a changed RTL needs the flow before its SPICE netlist can be written.
+$(BUILD)/synth/sequencer.v: rtl/sequencer.sv synth/synth.tcl
+	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl -l $(BUILD)/synth/yosys.log
-	tclsh synth/to_spice.tcl $(BUILD)/synth/sequencer.v > $@.tmp && mv $@.tmp $@
+
+$(BUILD)/spice/sequencer.spice: $(BUILD)/synth/sequencer.v synth/to_spice.tcl flow/wire_loads.tcl synth/wire_loads.txt
+	@mkdir -p $(@D)
+	tclsh synth/to_spice.tcl $< synth/wire_loads.txt > $@.tmp && mv $@.tmp $@
+
+synth: $(BUILD)/synth/sequencer.v
 
 # KIT CELLS
 # signoff simulates a kit cell from its extracted layout only where the

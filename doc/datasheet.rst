@@ -35,7 +35,7 @@ Operating conditions
 
    * - parameter
      - value
-   * - supply (vdd_seq, vdd_col, vdd_sense)
+   * - supply (every vdd port)
      - 1.62 V to 1.98 V
    * - temperature
      - -40 C to 125 C
@@ -80,10 +80,15 @@ Ports
    * - data_out
      - out
      - bit read, loaded at the e0 after each read and held through writes
-   * - vdd_seq, vdd_col, vdd_sense
+   * - vdd_core, vdd_access, vdd_phase, vdd_wordline
      - supply
-     - sequencer, array and sense core. They are apart only so that the
-       read testbench can measure each
+     - the sequencer's 400 MHz core (clock cell, counter, window latch),
+       its once-an-access logic (input latches, decode, output register),
+       its phase drivers and its wordline drivers
+   * - vdd_col, vdd_sense
+     - supply
+     - array and sense core. The supplies are apart only so that the read
+       testbench can measure each
    * - vss
      - supply
      - ground

@@ -75,6 +75,77 @@ proc flow::slack_margins {text} {
     return [dict create setup [dict get $worst max] hold [dict get $worst min]]
 }
 
+# UNCONSTRAINED ENDPOINTS
+# Names that check_setup lists between the two lines that timing.tcl writes
+# around it. An empty frame is zero.
+proc flow::unconstrained_endpoints {text} {
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "begin unconstrained endpoints"} {
+        error "flow: unconstrained endpoint report without its first line"
+    }
+    if {[llength $lines] < 2 || [lindex $lines end] ne "end unconstrained endpoints"} {
+        error "flow: unconstrained endpoint report cut short"
+    }
+    set body [lrange $lines 1 end-1]
+    if {[llength $body] == 0} {
+        return {}
+    }
+    if {![regexp {^Warning: There (?:are|is) ([0-9]+) unconstrained endpoints?\.$} [lindex $body 0] -> count]} {
+        error "flow: unconstrained endpoint line not understood: \"[lindex $body 0]\""
+    }
+    set names {}
+    foreach line [lrange $body 1 end] {
+        if {![regexp {^  (\S+)$} $line -> name]} {
+            error "flow: unconstrained endpoint line not understood: \"$line\""
+        }
+        lappend names $name
+    }
+    if {[llength $names] != $count} {
+        error "flow: unconstrained endpoint report gives $count endpoints and lists [llength $names]"
+    }
+    return $names
+}
+
+# ENDPOINT SLACKS
+# Worst slack by endpoint from report_checks -format end. Every line must be
+# a header, a rule or an endpoint.
+proc flow::endpoint_slacks {text} {
+    set slacks [dict create]
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {$line eq "" || [regexp {^(max_delay/setup|min_delay/hold) group \S+$} $line]
+                || [regexp {^\s*Required\s+Actual$} $line] || [regexp {^Endpoint\s+Delay\s+Delay\s+Slack$} $line]
+                || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+) \([^()]*\)\s+\S+\s+\S+\s+(\S+) \((?:MET|VIOLATED)\)$} $line -> name slack]} {
+            error "flow: endpoint line not understood: \"$line\""
+        }
+        set slack [number $slack slack]
+        if {![dict exists $slacks $name] || $slack < [dict get $slacks $name]} {
+            dict set slacks $name $slack
+        }
+    }
+    if {[dict size $slacks] == 0} {
+        error "flow: endpoint report holds no endpoint"
+    }
+    return $slacks
+}
+
+# Least value of a dictionary and its key
+proc flow::least {values} {
+    if {[dict size $values] == 0} {
+        error "flow: no value to compare"
+    }
+    set best {}
+    dict for {key value} $values {
+        if {$best eq "" || $value < [lindex $best 1]} {
+            set best [list $key $value]
+        }
+    }
+    return $best
+}
+
 # VIOLATIONS
 proc flow::router_violations {text} {
     if {[string trim $text] eq ""} {

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow reports.tcl]
+source [file join $root flow wire_loads.tcl]
 
 proc fail {message} {
     puts stderr $message
@@ -18,6 +19,16 @@ proc run_logged {log args} {
 }
 
 # SETUP
+# --write-wire-loads rewrites the committed wire-load table from this run's
+# routed design before the table is compared with it.
+set write_wire_loads 0
+foreach argument $argv {
+    if {$argument eq "--write-wire-loads"} {
+        set write_wire_loads 1
+    } else {
+        fail "usage: tclsh flow/run.tcl ?--write-wire-loads?"
+    }
+}
 if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
     fail "flow: FLOW_HOME does not name the ORFS flow folder"
 }
@@ -69,11 +80,14 @@ set env(TIMING_SPEF) [file join $results 6_final.spef]
 foreach {corner figure} $corners {
     set env(TIMING_LIB) [dict get $settings [string toupper $corner]_LIB_FILES]
     set env(TIMING_REPORT) [file join $work timing_$corner.rpt]
+    set env(TIMING_UNCONSTRAINED) [file join $work unconstrained_$corner.rpt]
+    set env(TIMING_WRITE_ORDER) [file join $work write_order_$corner.rpt]
     run_logged [file join $work timing_$corner.log] openroad -no_init -exit [file join $root flow timing.tcl]
 }
 
 # FIGURES
 set slack [dict create]
+set unconstrained 0
 if {[catch {
     foreach {corner figure} $corners {
         set margins [flow::slack_margins [flow::read_report [file join $work timing_$corner.rpt]]]
@@ -84,6 +98,21 @@ if {[catch {
         lappend notes [format "%s Liberty (%s): worst setup margin %.3f ns, worst hold margin %.3f ns" \
             $corner [file rootname [file tail [dict get $settings [string toupper $corner]_LIB_FILES]]] \
             [dict get $margins setup] [dict get $margins hold]]
+
+        set names [flow::unconstrained_endpoints [flow::read_report [file join $work unconstrained_$corner.rpt]]]
+        set unconstrained [expr {max($unconstrained, [llength $names])}]
+        if {[llength $names] > 0} {
+            lappend notes "$corner Liberty: unconstrained endpoints [join $names]"
+        }
+
+        set order [flow::endpoint_slacks [flow::read_report [file join $work write_order_$corner.rpt]]]
+        set wordlines [dict filter $order key {wl\[*\]}]
+        if {[dict size $wordlines] != 16 || ![dict exists $order wen]} {
+            error "flow: write order report of $corner lacks a wordline or wen"
+        }
+        lassign [flow::least $wordlines] wordline wordline_slack
+        lappend notes [format "%s Liberty: write order at e5, wordline off to precharge on %.3f ns (%s),\
+            write driver off to precharge on %.3f ns" $corner $wordline_slack $wordline [dict get $order wen]]
     }
 
     set route_log [flow::read_report [file join $logs 5_2_route.log]]
@@ -93,6 +122,33 @@ if {[catch {
     set klayout [flow::klayout_violations [flow::read_report [file join $reports 6_drc.lyrdb]]]
     set violations [expr {max($router, $router_total) + $antenna + $klayout}]
     lappend notes "router DRC $router (log $router_total), antenna nets $antenna, KLayout DRC $klayout"
+
+    # WIRE LOADS
+    set spef [file join $results 6_final.spef]
+    set table_path [file join $root synth wire_loads.txt]
+    set routed_loads [wire_loads::read_spef [wire_loads::read_file $spef "routed SPEF"]]
+    if {$write_wire_loads} {
+        set nets [wire_loads::netlist_nets [wire_loads::read_file $netlist "synthesised netlist"]]
+        set channel [open $table_path.tmp w]
+        puts -nonewline $channel [wire_loads::table $routed_loads $nets]
+        close $channel
+        file rename -force $table_path.tmp $table_path
+        lappend notes "wire loads: wrote $table_path"
+    }
+    set table [wire_loads::read_table [wire_loads::read_file $table_path "wire-load table"]]
+    set wire_comparison [wire_loads::compare $routed_loads $table]
+    set largest [lmap pair [wire_loads::largest $routed_loads 5] {format "%s %.2f" {*}$pair}]
+    lappend notes [format "wire loads: routed %.1f fF over %d nets (largest %s fF), table %.1f fF over %d nets" \
+        [wire_loads::total $routed_loads] [dict size $routed_loads] [join $largest ", "] \
+        [wire_loads::total $table] [dict size $table]]
+    foreach net [dict get $wire_comparison over] {
+        lappend notes [format "wire loads: %s routed %.3f fF, above its %.1f fF in the table" \
+            $net [dict get $routed_loads $net] [dict get $table $net]]
+    }
+    foreach net [dict get $wire_comparison missing] {
+        lappend notes "wire loads: routed net $net is not in the table"
+    }
+    set over_estimate [expr {[llength [dict get $wire_comparison over]] + [llength [dict get $wire_comparison missing]]}]
 
     set synthesised [flow::netlist_cells [flow::read_report $netlist]]
     set routed [flow::netlist_cells [flow::read_report [file join $results 6_final.v]]]
@@ -144,3 +200,5 @@ foreach note $notes {
 puts [format "slack_slow_ns = %.3f" [dict get $slack slow]]
 puts [format "slack_fast_ns = %.3f" [dict get $slack fast]]
 puts "violations = $violations"
+puts "unconstrained = $unconstrained"
+puts "wire_nets_over_estimate = $over_estimate"

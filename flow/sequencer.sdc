@@ -60,3 +60,67 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built && [llength [get_sce
     # register sees no clock edge near the release of its reset.
     set_false_path -hold -to [get_pins -of_objects $output_register -filter "name == RESET_B"]
 }
+
+# OUTPUTS
+# Outputs are timed only in the routed design, one corner at a time, so the
+# flow's own repair never buffers a phase line for them.
+if {[info exists ::clock_tree_built] && $::clock_tree_built && [llength [get_scenes *]] == 1} {
+    # Every line of an access has settled by e0 of the next, when the input
+    # latches open again and data_out is loaded. The counter moves an output
+    # only at e2 and e4, so a path from clk to e0 starts two cycles ahead.
+    set_output_delay -clock access 0 [all_outputs]
+    set_multicycle_path -setup 2 -start -from [get_clocks clk] -to [get_clocks access]
+    set_multicycle_path -hold 1 -start -from [get_clocks clk] -to [get_clocks access]
+
+    # The window latch switches the phases at e3 and e5. At the slow corner a
+    # phase line lags its clock edge by more than a slot (2.85 ns for a
+    # wordline in the routed timing at ss, -40 C), so the lines are timed
+    # against each other. As a clock of its own, with one rise and one fall an
+    # access, the window gives every check below its own edge.
+    set window_driver [get_pins -of_objects [get_nets window] -filter "direction == output"]
+    create_generated_clock -name window -source [get_ports clk] -edges {4 6 12} $window_driver
+    set_propagated_clock [get_clocks window]
+
+    # ORDER OF THE PHASES
+    # At e3 the precharge turns off before a wordline opens or the write
+    # driver turns on. At e5 of a write the wordline and the write driver turn
+    # off before the precharge turns on. Auto-zero opens (az, then az_n) before
+    # a wordline moves the bitline, the write data is set before the write
+    # driver turns on, and the sense amplifier's reset kick lands before
+    # auto-zero closes. Each check is the order alone, with no margin.
+    #
+    # pre_n comes from a gate of the window and the interlock, which is high
+    # while every group enable is low. The gate raises pre_n with the first of
+    # its inputs and lowers it with the last. At e3 the window rises first,
+    # because the group enables rise only after it, so no rise of pre_n is
+    # timed through the interlock. At e5 of a write the window falls first and
+    # pre_n falls after the interlock rises, so the wordline and the write
+    # driver are checked against the interlock's rise.
+    set precharge [get_ports pre_n]
+    set interlock [get_pins precharge_gate/B]
+    set_false_path -through $interlock -rise_to $precharge
+    foreach wordline [get_ports wl*] {
+        set_data_check -rise_from $wordline -rise_to $precharge -setup 0
+        set_data_check -rise_from $interlock -fall_to $wordline -setup 0
+        set_data_check -rise_from $wordline -fall_to [get_ports az] -setup 0
+        set_data_check -rise_from $wordline -rise_to [get_ports az_n] -setup 0
+    }
+    set_data_check -rise_from [get_ports wen] -rise_to $precharge -setup 0
+    set_data_check -rise_from $interlock -fall_to [get_ports wen] -setup 0
+    set_data_check -rise_from [get_ports wen] -to [get_ports din] -setup 0
+    set_data_check -rise_from [get_ports wen] -to [get_ports din_n] -setup 0
+    set_data_check -rise_from [get_ports az] -fall_to [get_ports sae] -setup 0
+
+    # Only window edges are references. The same outputs also move from the
+    # counter and the input latches, and STA would take those moves as
+    # references too, paired with any edge of clk.
+    set_false_path -from [get_clocks {clk capture window}] -through [all_outputs] -to [get_clocks {clk capture}]
+
+    # A data check compares lines at the same edge. Auto-zero opens from the
+    # counter at e2 and the held bits settle from e0 to e2, so both are timed
+    # forward to the window's rise at e3. At e5 only the window's own fall is
+    # compared: the counter closes a read's wordline at e4, and a cell keeps
+    # its value under a read's wordline with the bitlines precharged.
+    set_multicycle_path -setup 1 -from [get_clocks {clk capture}] -rise_to [get_clocks window]
+    set_false_path -from [get_clocks {clk capture}] -fall_to [get_clocks window]
+}

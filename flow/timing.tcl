@@ -18,3 +18,26 @@ foreach delay {max min} {
 }
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
+
+# UNCONSTRAINED ENDPOINTS
+# check_setup prints nothing when every endpoint is constrained, so the report
+# is framed by two lines of its own, and an empty frame reads as zero.
+set report $::env(TIMING_UNCONSTRAINED)
+file delete $report
+set channel [open $report w]
+puts $channel "begin unconstrained endpoints"
+close $channel
+check_setup -verbose -unconstrained_endpoints >> $report
+set channel [open $report a]
+puts $channel "end unconstrained endpoints"
+close $channel
+
+# WRITE ORDER AT E5
+# The wordlines' and the write driver's checks against the precharge, also in
+# the full report, one line an endpoint
+set report $::env(TIMING_WRITE_ORDER)
+file delete $report
+foreach port {wl* wen} {
+    report_checks -path_delay max -through [get_ports $port] -to [get_clocks window] -format end \
+        -group_path_count 100 -digits 4 >> $report
+}

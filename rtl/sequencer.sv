@@ -19,7 +19,10 @@ module sequencer (
 
   // CLOCK BUFFER
   // Every register and the window latch are clocked from this kit buffer, so the
-  // clock power is drawn from vdd_seq.
+  // clock power is drawn from the sequencer's own supply. clkbuf_1 is the kit's
+  // smallest clock buffer. A clock inverter with the edges renamed draws less,
+  // but its negative-edge registers miss the reset release at the slow corner
+  // (see the design failures).
   logic clock;
 
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
@@ -38,25 +41,24 @@ module sequencer (
     else        run <= 1'b1;
 
   // PHASE COUNTER
+  // The upper register gives its own complement, so no inverter follows it.
   logic [1:0] count;  // Gray: 00 e0-e2, 01 e2-e4, 11 e4-e6, 10 e6-e0
   logic       count1_n;
 
-  assign count1_n = ~count[1];
-
-  always_ff @(posedge clock or negedge run)
-    if (!run) count <= 2'b00;
-    else      count <= {count[0], count1_n};
+  sky130_fd_sc_hd__dfrtp_1 count0_register (.CLK(clock), .D(count1_n), .RESET_B(run), .Q(count[0]));
+  sky130_fd_sc_hd__dfrbp_1 count1_register (.CLK(clock), .D(count[0]), .RESET_B(run), .Q(count[1]), .Q_N(count1_n));
 
   // WINDOW LATCH
   // Open while clock is low, so window follows count 01 from e3 to e5. count moves
   // only while clock is high, and a late input only delays an edge. A latch clocks
-  // fewer devices than a register.
+  // fewer devices than a register. It needs no reset: while run is low count is
+  // 00, so the latch passes a low window_next at each low phase of the clock.
   logic window_next;  // e2 to e4
   logic window;       // e3 to e5
 
   sky130_fd_sc_hd__nor2b_1 window_gate (.A(count[1]), .B_N(count[0]), .Y(window_next));
 
-  sky130_fd_sc_hd__dlrtn_1 window_latch (.D(window_next), .GATE_N(clock), .RESET_B(run), .Q(window));
+  sky130_fd_sc_hd__dlxtn_1 window_latch (.D(window_next), .GATE_N(clock), .Q(window));
 
   // INPUT LATCHES
   // Open from e0 to e2, so the inputs must be valid before e2.
@@ -83,8 +85,8 @@ module sequencer (
   // enable at the slow corner. az_n follows az by one stage, so the dummy switch
   // takes its charge after the switch has opened. Sense enable ends at e5, so the
   // StrongARM reset kick falls at the start of the auto-zero window.
-  sky130_fd_sc_hd__buf_2    precharge_driver (.A(window), .X(pre_n));
-  sky130_fd_sc_hd__and2_2   sense_gate (.A(window), .B(count[1]), .X(sae));
+  // and2_1 drives sense enable: the StrongARM's clock inverter and its wire.
+  sky130_fd_sc_hd__and2_1   sense_gate (.A(window), .B(count[1]), .X(sae));
   sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(window), .A2(window_next), .B1_N(write_held), .Y(az));
   sky130_fd_sc_hd__inv_1    autozero_inverter (.A(az), .Y(az_n));
 
@@ -105,13 +107,30 @@ module sequencer (
     assign member_select[index]  = row_held[1:0] == index;
   end
 
+  // Each wordline is two access gates and a short wire. and2_1 holds the read
+  // split row at the slow corner with little to spare, so no smaller one is used.
   for (genvar group = 0; group < 4; group++) begin : row_group
     sky130_fd_sc_hd__nor2_1 enable_gate (.A(wordline_enable_n), .B(group_mismatch[group]), .Y(group_enable[group]));
     for (genvar member = 0; member < 4; member++) begin : row_member
-      sky130_fd_sc_hd__and2_2 wordline_driver (
+      sky130_fd_sc_hd__and2_1 wordline_driver (
         .A(group_enable[group]), .B(member_select[member]), .X(wl[4 * group + member]));
     end
   end
+
+  // PRECHARGE INTERLOCK
+  // pre_n is high from e3 to e5, and after e5 it falls only once every group
+  // enable is low and a delay cell has passed. A write's wordline falls one gate
+  // after its group enable; pre_n falls after a slow four-input NOR, the delay
+  // cell and its own gate, so the precharge never turns on under an open
+  // wordline. At e3 the window raises pre_n two stages after its own rise,
+  // before any group enable can rise.
+  logic groups_off;
+  logic groups_off_late;
+
+  sky130_fd_sc_hd__nor4_1 groups_off_gate (
+    .A(group_enable[0]), .B(group_enable[1]), .C(group_enable[2]), .D(group_enable[3]), .Y(groups_off));
+  sky130_fd_sc_hd__dlygate4sd1_1 groups_off_delay (.A(groups_off), .X(groups_off_late));
+  sky130_fd_sc_hd__nand2b_1 precharge_gate (.A_N(window), .B(groups_off_late), .Y(pre_n));
 
   // OUTPUT REGISTER
   // Clocked by the fall of count[1], which is e0, so it loads once an access and

@@ -1,6 +1,11 @@
 // Reset test of the sequencer at eight release offsets.
 `timescale 1ns / 1ps
 
+// The RTL, or the synthesised netlist with -DSEQUENCER=sequencer_gates
+`ifndef SEQUENCER
+`define SEQUENCER sequencer
+`endif
+
 module sequencer_reset_tb;
 
   localparam real HALF     = 1.25;  // ns, 400 MHz clock
@@ -68,7 +73,7 @@ module sequencer_reset_tb;
     logic        sae;
     logic        data_out;
 
-    sequencer dut (.*);
+    `SEQUENCER dut (.*);
 
     column cells (.*);
 

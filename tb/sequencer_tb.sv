@@ -1,6 +1,11 @@
 // Self-checking testbench of the sequencer on the behavioural column.
 `timescale 1ns / 1ps
 
+// The RTL, or the synthesised netlist with -DSEQUENCER=sequencer_gates
+`ifndef SEQUENCER
+`define SEQUENCER sequencer
+`endif
+
 module sequencer_tb;
 
   localparam real HALF      = 1.25;  // ns, 400 MHz clock
@@ -32,7 +37,7 @@ module sequencer_tb;
 
   always #(HALF) clk = ~clk;
 
-  sequencer dut (.*);
+  `SEQUENCER dut (.*);
 
   column cells (.*);
 

@@ -55,4 +55,49 @@ test logic-no-log {a missing log fails} -body {
     logic::read_log [file join $root tests cases no_such.log]
 } -returnCodes error -match glob -result {logic: no simulation log at *}
 
+# VIEWS
+test logic-view-rtl {the RTL view compiles the RTL with no define} -body {
+    logic::view rtl
+} -result {rtl/sequencer.sv {}}
+
+test logic-view-netlist {the netlist view compiles the synthesised netlist behind its wrapper} -body {
+    logic::view netlist
+} -result {{build/synth/sequencer.v tb/sequencer_gates.sv} -DSEQUENCER=sequencer_gates}
+
+test logic-view-unknown {a view that does not exist fails} -body {
+    logic::view gates
+} -returnCodes error -result {logic: no view gates}
+
+# Empty files in the system's temporary folder, with a given change time
+set stamped_files {}
+proc stamped {name seconds} {
+    close [file tempfile path $name]
+    file mtime $path $seconds
+    lappend ::stamped_files $path
+    return $path
+}
+
+test logic-netlist-newer {a netlist newer than its RTL is taken} -body {
+    logic::check_netlist [stamped fresh.v 2000000000] [stamped fresh.sv 1900000000]
+} -result {}
+
+test logic-netlist-older {a netlist older than its RTL fails} -body {
+    logic::check_netlist [stamped stale.v 1900000000] [stamped stale.sv 2000000000]
+} -returnCodes error -match glob -result {logic: *stale*.v is older than *stale*.sv (make all rebuilds it)}
+
+test logic-netlist-missing {a missing netlist fails} -body {
+    logic::check_netlist [file join $root tests cases no_such.v] [stamped missing.sv 1900000000]
+} -returnCodes error -match glob -result {logic: no synthesised netlist at *}
+
+file delete {*}$stamped_files
+
+# TOTALS
+test logic-totals {failures and unknowns are summed over the views apart} -body {
+    logic::totals {rtl {failures 2 unknowns 0} netlist {failures 0 unknowns 3}}
+} -result {failures 2 unknowns 3}
+
+test logic-totals-order {the netlist view first gives the same sums} -body {
+    logic::totals {netlist {failures 0 unknowns 3} rtl {failures 2 unknowns 0}}
+} -result {failures 2 unknowns 3}
+
 cleanupTests

@@ -121,7 +121,7 @@ each row, and the corners note holds the crossings of supply and temperature.
 | write_en | in | high for a write, valid before e2 |
 | data_in | in | bit to write, valid before e2 |
 | data_out | out | bit read, loaded at the e0 after each read and held through writes |
-| vdd_seq, vdd_col, vdd_sense | supply | sequencer, array and sense core, 1.62 V to 1.98 V, apart only so that the read testbench can measure each |
+| vdd_core, vdd_access, vdd_phase, vdd_wordline, vdd_col, vdd_sense | supply | the sequencer's 400 MHz core, its once-an-access logic, its phase drivers and its wordline drivers, then the array and the sense core, 1.62 V to 1.98 V, apart only so that the read testbench can measure each |
 | vss | supply | ground |
 
 An access is four clock cycles. Edge e0 is the rising edge that starts it and
