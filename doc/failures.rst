@@ -371,3 +371,89 @@ removal time is 0.74 ns, so the check failed by 0.13 ns. The flow now times
 both temperature ends of the slow and fast Liberty, the port budget is a
 release 0.3 ns to 0.9 ns after a falling edge, and the read and column
 benches release ``rst_n`` 0.4 ns after one.
+
+Precharge turned on under a write's wordline
+--------------------------------------------
+
+``pre_n`` came from one buffer after the window latch and a wordline from
+four stages after it, so at e5 of a write the precharge turned on while the
+selected wordline was still open: the wordline fell below 10% of the supply
+0.353 ns after ``pre_n`` fell below 90% of it at tt and 0.576 ns after at ss
+(write bench, one ``signoff sim`` run a corner). Three interlocks were tried,
+each on the write bench and the routed timing:
+
+- a four-input NOR on each group of four wordlines, a NAND of the four and
+  an OR with the window: 0.659 ns at tt and 1.243 ns at ss, but 2.6 uA more
+  in the phase drivers, and at the slow Liberty at -40 C ``pre_n`` settled
+  0.25 ns after the next e0;
+- a four-input NOR of the four group enables into a NAND with the inverted
+  window: 0.014 ns at tt and -0.014 ns at ff, too little;
+- the same with ``dlygate4sd1_1`` between the NOR and the NAND: 0.144 ns
+  (ff) to 0.563 ns (ss) at the five corners. This one is kept.
+
+Static timing takes each arc of a gate on its own, so it saw ``pre_n`` rise
+through the interlock at e3 and fall through the window at e5 of a write,
+neither of which happens. The SDC now drops the rise of ``pre_n`` through
+the interlock input and checks the wordlines and write enable against that
+input's rise, which ``pre_n``'s fall always follows.
+
+Sequencer at its power floor
+----------------------------
+
+Each change was measured on the read bench at tt (``signoff sim`` run),
+with every kit cell from its extracted layout and the wire loads of the
+change's own routed layout, so about 0.5 uA of each difference is the
+routing. The sequencer drew 110.30 uA before (core 59.00, once-an-access
+24.89, phase 17.45, wordline 8.97 uA).
+
+- Clock inverter in place of ``clkbuf_1``, edges renamed (negative-edge
+  counter registers, a window latch open while the inverted clock is high,
+  and an OR gate on the reset-release register's clock): 107.85 uA, core
+  57.10 uA, 2.45 uA less. Reverted: the negative-edge registers' removal
+  time at the slow Liberty at -40 C is about 1 ns, so ``rst_n`` released
+  0.3 ns after a falling edge missed the reset-release register's removal
+  check by 0.173 ns, and with a one-stage NOR on its clock the flow's hold
+  repair put a delay cell on ``run``. The flow's clock inverter repair also
+  copies a clock inverter beside every clocked pin unless it is kept.
+- The precharge interlock of the entry above: 115.34 uA, about 5 uA more
+  (the NOR 1.6 uA, the delay cell 2.6 uA, the group enable that drives the
+  NOR 1.0 uA more), kept because the write order needs it.
+- ``and2_1`` in place of ``and2_2`` for sense enable and the 16 wordlines,
+  and a window latch without reset (``dlxtn_1``): 114.66 uA, 0.68 uA less,
+  but the read split at sense enable fell to 92.1 mV at ss against its
+  100 mV row (read bench at ss). The split is the cell current times the
+  time from the wordline's rise to sense enable, and the wordline path had
+  slowed: the group enables, ``nor2_1`` rising through two PMOS, now also
+  drive the interlock's NOR and about 8 fF of routed wire. A ``nand2b_2``
+  precharge gate loaded the window more and gave 73.1 mV; ``and2_2``
+  wordline drivers gave 99.5 mV; ``nor2_2`` group enables with them gave
+  162.3 mV at ss and 123.3 mV at fs, now the worst corner, for 1.9 uA more
+  in the wordline group (115.63 uA in all). ``and2_1`` wordline drivers
+  behind ``nor2_2`` enables gave 116.45 uA and 108.8 mV at fs, so
+  ``and2_2`` stays. The ``and2_1`` sense gate and the latch without reset
+  are kept.
+- The upper counter register as ``dfrbp_1``, whose complement output
+  replaces the inverter after it, tried before the split was restored:
+  114.18 uA, 0.48 uA less in all, but the
+  split by instance (one ngspice run of the read deck at tt with a supply
+  source for each cell) gave 18.86 uA for that register against 18.25 uA
+  for the ``dfrtp_1`` and its inverter; the rest of the difference is the
+  routing. Reverted.
+
+The same split by instance of the kept design (115.63 uA) shows what stops
+the row: the clock buffer draws 11.85 uA, the two counter registers
+15.16 uA and 16.58 uA, and the window latch 11.42 uA. The three clocked elements and the
+buffer take 35 uA by the kit's typical Liberty on their clock alone (the
+clock-pin energy of the registers and the latch, the buffer's own energy
+and 10.3 fF of pins and wire), against the architecture's 36 uA for the
+whole core, and their data and output loads take the rest.
+
+A planted RTL fault and the wire-load table
+-------------------------------------------
+
+The SPICE netlist of the sequencer takes one wire load for each of its nets
+from the table that the flow writes from the routed layout, and fails on a
+net that the table leaves out or on a table net that the netlist lacks. A
+planted fault in the RTL changes the nets, so its build synthesises the
+netlist alone (``make synth``): the logic bench, which catches it, reads the
+RTL and that netlist.

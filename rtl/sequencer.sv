@@ -41,12 +41,14 @@ module sequencer (
     else        run <= 1'b1;
 
   // PHASE COUNTER
-  // The upper register gives its own complement, so no inverter follows it.
   logic [1:0] count;  // Gray: 00 e0-e2, 01 e2-e4, 11 e4-e6, 10 e6-e0
   logic       count1_n;
 
-  sky130_fd_sc_hd__dfrtp_1 count0_register (.CLK(clock), .D(count1_n), .RESET_B(run), .Q(count[0]));
-  sky130_fd_sc_hd__dfrbp_1 count1_register (.CLK(clock), .D(count[0]), .RESET_B(run), .Q(count[1]), .Q_N(count1_n));
+  assign count1_n = ~count[1];
+
+  always_ff @(posedge clock or negedge run)
+    if (!run) count <= 2'b00;
+    else      count <= {count[0], count1_n};
 
   // WINDOW LATCH
   // Open while clock is low, so window follows count 01 from e3 to e5. count moves
@@ -107,12 +109,16 @@ module sequencer (
     assign member_select[index]  = row_held[1:0] == index;
   end
 
-  // Each wordline is two access gates and a short wire. and2_1 holds the read
-  // split row at the slow corner with little to spare, so no smaller one is used.
+  // A group enable drives four wordline drivers, the interlock's NOR and the
+  // longest wire of the sequencer. nor2_1 rose too slowly through its two
+  // PMOS, so a read's wordline came late and the split at sense enable missed
+  // its row at ss; nor2_2 keeps it. Each wordline is two access gates and a
+  // short wire; and2_1 drivers drew no less and thinned the split at fs, so
+  // and2_2 stays (see the design failures).
   for (genvar group = 0; group < 4; group++) begin : row_group
-    sky130_fd_sc_hd__nor2_1 enable_gate (.A(wordline_enable_n), .B(group_mismatch[group]), .Y(group_enable[group]));
+    sky130_fd_sc_hd__nor2_2 enable_gate (.A(wordline_enable_n), .B(group_mismatch[group]), .Y(group_enable[group]));
     for (genvar member = 0; member < 4; member++) begin : row_member
-      sky130_fd_sc_hd__and2_1 wordline_driver (
+      sky130_fd_sc_hd__and2_2 wordline_driver (
         .A(group_enable[group]), .B(member_select[member]), .X(wl[4 * group + member]));
     end
   end
