@@ -315,7 +315,8 @@ cdata_out data_out 0 10f
 .control
 set num_threads=1
 save v(vdd) v(wl0) v(sae)
-tran 10p 16.25n
+* To the next e0: at ss, -40 C sense enable falls after e6.
+tran 10p 18.75n
 let half = v(vdd)[0] / 2
 let wordline = -1
 let sense_rise = -1

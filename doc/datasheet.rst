@@ -19,7 +19,8 @@ drawn in Magic, checked by KLayout and Magic DRC and netgen LVS, and
 simulated from its extraction. The 16 transistor cells, the other 112 cells
 as loads, the precharge, the write driver and the SR latch are simulated
 from their xschem schematics with estimated wire loads, and the sequencer
-from its synthesised kit-cell netlist.
+from its synthesised netlist, each kit cell from Magic's extraction of the
+kit's own layout and each of its nets with the routed design's wire load.
 
 Every figure below names its view (model, schematic or extracted layout)
 and the run that made it. "CI" is ``signoff run signoff/cansense.toml`` as
@@ -168,9 +169,9 @@ Specification rows
      - CI
    * - Supply current, alternating reads every 10 ns, tt
      - 120 uA
-     - **122.9 uA, missed and listed**
+     - **179.0 uA, missed and listed**
      - tt
-     - extracted core, schematic column, kit-cell sequencer
+     - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
    * - Plate-to-ground match of each finger capacitor
      - 2%
@@ -366,6 +367,30 @@ Project rows
      - fs, -40 C
      - schematic
      - CI
+   * - Write order at e5: wordline below 10% to ``pre_n`` below 90%, four writes
+     - 0 ns or more
+     - 0.144 ns
+     - ff
+     - schematic column, extracted kit cells with routed wire loads
+     - CI
+   * - Clock current of one ``dfrtp_1`` at 400 MHz, data held, tt
+     - 6.825 uA to 11.375 uA
+     - 9.643 uA
+     - tt
+     - extracted kit cell
+     - CI
+   * - Endpoints of the routed sequencer without a check
+     - 0
+     - 0
+     -
+     - routed sequencer
+     - CI
+   * - Routed nets above their wire-load estimate, or missing from it
+     - 0
+     - 0
+     -
+     - routed sequencer
+     - CI
 
 Read-path model
 ---------------
@@ -514,20 +539,68 @@ failrate``, run on 2026-12-25). The plot is under Plots below.
 Sequencer
 ---------
 
-The sequencer is 53 cells of sky130_fd_sc_hd from Yosys, 11 of them
-registers and latches. The RTL places the clock buffer (``clkbuf_1``), the
-phase drivers and the window latch as kit cells, so their sizes are fixed.
-The stock ORFS flow starts from the same netlist that the transistor column
-simulates and keeps every one of those cells. Its die is 1717 um2, with a
-core of 1366 um2 set for 30% utilisation, and 15 tap cells.
+The sequencer is 55 cells of sky130_fd_sc_hd from Yosys, 12 of them
+registers and latches and one a delay cell. The RTL places the clock buffer
+(``clkbuf_1``), the counter's decode, the window latch, the phase drivers,
+the precharge interlock and the wordline drivers as kit cells, so their
+sizes are fixed. The stock ORFS flow starts from the same netlist that the
+transistor column simulates, keeps every one of those cells and adds none.
+Its clock tree is built on ``clk`` alone, so the RTL's clock buffer is the
+whole tree, and there is no hold repair, port buffer or resizing. With the
+stock tree settings the flow would add six ``clkbuf_8``, about 139 uA at tt
+(design review record, case 29).
 
-The flow adds no cell. Its clock tree is built on ``clk`` alone, so the
-RTL's clock buffer is the whole tree, and there is no hold repair, port
-buffer or resizing. The clock buffer draws 11.0 uA at tt by
-``report_power`` on the routed design (one run of ``flow/power.tcl``), which
-is part of the sequencer's 60.9 uA in the supply row. With the stock tree
-settings the flow would add six ``clkbuf_8``, about 139 uA at tt (design
-review record, case 29).
+Every bench that holds the sequencer simulates each kit cell from Magic's
+extraction of the kit's layout, through the ``[[cell]]`` entries that
+``make kit-cells`` writes from the synthesised netlist (``make test`` fails
+when a cell has none). Each net of the sequencer carries a grounded wire
+load from ``synth/wire_loads.txt``, which the flow writes from the routed
+layout's extraction (routed capacitance times 1.2, rounded up to 0.1 fF, at
+least 0.5 fF; 138.2 fF over 64 nets against 111.7 fF routed). The flow
+bench fails the project row on any routed net above its estimate.
+
+.. list-table:: Supply current at tt, 1.8 V, 27 C, alternating reads every 10 ns, each group from its own supply (sim read at tt)
+   :header-rows: 1
+
+   * - group
+     - what it holds
+     - current
+   * - sequencer, 400 MHz core
+     - clock buffer, counter, window latch and the gates between them
+     - 58.9 uA
+   * - sequencer, once an access
+     - input latches, row decode, output register, write data
+     - 24.7 uA
+   * - sequencer, phase drivers
+     - ``pre_n`` and its interlock, ``sae``, ``az``, ``az_n``, ``wen`` with
+       the column's gates and wires on them
+     - 20.9 uA
+   * - sequencer, wordline drivers
+     - wordline gate, group enables, 16 wordline drivers
+     - 11.2 uA
+   * - column
+     - cells, precharge, write driver, SR latch
+     - 8.7 uA
+   * - sense core
+     - preamplifier and StrongARM, extracted
+     - 54.7 uA
+
+The groups add up to the supply row's figure above. What holds the core
+above the architecture's budget, and the attempts to bring the sequencer to
+its floor, are in the design failures note, "Sequencer at its power floor".
+
+At e5 of a write the precharge waits for the wordline: ``pre_n`` is a
+NAND of the inverted window and a delayed NOR of the four group enables,
+so it falls only after every group enable is low and a ``dlygate4sd1_1``
+has passed, while each wordline falls one gate after its group enable. At
+e3 the window raises ``pre_n`` two stages after its own rise, before any
+group enable can rise.
+
+The SDC times every output from the access timing: every line has settled
+by e0 of the next access, and data checks hold the order of the phases at
+e3 and e5 against the window's edges, the write order among them. The flow
+counts the endpoints that OpenSTA's ``check_setup`` finds without a check
+and fails when that report is missing.
 
 .. list-table:: Routed sequencer (flow bench, CI)
    :header-rows: 1
@@ -535,25 +608,28 @@ review record, case 29).
    * - Liberty corner
      - worst setup margin
      - worst hold margin
+     - wordline off to precharge on at e5
    * - slow (ss, -40 C, 1.60 V)
-     - 0.727 ns
-     - 0.183 ns (removal of ``rst_n``)
+     - 0.083 ns
+     - 0.164 ns
+     - 0.259 ns
    * - slow (ss, 100 C, 1.60 V)
-     - 0.680 ns
-     - 0.268 ns (removal of ``run``)
+     - 0.118 ns
+     - 0.239 ns
+     - 0.134 ns
    * - fast (ff, -40 C, 1.95 V)
-     - 0.272 ns
-     - 0.111 ns (removal of ``run``)
+     - 0.020 ns
+     - 0.096 ns
+     - 0.061 ns
    * - fast (ff, 100 C, 1.95 V)
-     - 0.283 ns
-     - 0.126 ns
+     - 0.029 ns
+     - 0.111 ns
+     - 0.048 ns
 
-Each corner is timed alone on the routed layout with its
-extracted parasitics and a 5% derate. A latch that borrows time shows a
-slack of zero, so its margin is the borrow left. The outputs that drive the
-column carry loads but no output delay, because their timing against the
-analog phases is judged by the transistor benches. The router and KLayout
-report no DRC violation and no antenna net.
+Each corner is timed alone on the routed layout with its extracted
+parasitics and a 5% derate. A latch that borrows time shows a slack of
+zero, so its margin is the borrow left. The router and KLayout report no
+DRC violation and no antenna net.
 
 The testbench runs 384 accesses on the RTL with the read-path model at tt
 and a behavioural 16-row column: the checkerboard and its inverse over
@@ -562,7 +638,9 @@ after each read and through each write, and every phase line on a 25 ps grid
 against the access timing. The reset test releases ``rst_n`` at eight
 offsets from the clock edge, with ``sa_q`` unknown before the first read's
 sense and after every write's sense, and counts unknown outputs on every
-clock edge after the first access. Both read 0 (logic bench, CI).
+clock edge after the first access. The logic bench runs both on the RTL and
+on the synthesised netlist with the kit's functional models, and all four
+read 0 (logic bench, CI).
 
 Planted faults
 --------------
@@ -633,8 +711,11 @@ Open items
 The open rows stand in ``signoff/pending`` with their best figure and the
 attempts made, and are also in the design failures note:
 
-- supply current, 122.9 uA at tt against 120 uA. The drawn core's wiring
-  adds about 10 uA of switched current to the StrongARM.
+- supply current at tt (Specification rows, and its split under
+  Sequencer), with every kit cell from its extracted layout and the routed
+  wire loads; on the kit's bare cell netlists it read 122.9 uA. The
+  sequencer draws more than the 70 uA that the architecture gives it, most
+  of it in its 400 MHz core.
 - gain at sense enable, 5.13 at ss against 12, at the sign-off corners and
   at the crossings. The offset rows that the gain protects are met on the
   extracted core.

@@ -454,6 +454,85 @@ Cases from the model, the sequencer's testbench and its flow
        routed layout of the same flow gave 1.20 ns and 0.40 ns for the path
        from ``write_held``.
 
+Cases of the review after the specification was built
+------------------------------------------------------
+
+The landed design was read again with the core drawn: the supply current
+on the kit's own cell layouts, the routed sequencer's constraints, the
+order of the lines at e5 of a write, how signoff treats a deck's kit cells,
+and the supply budget. Figures named "sim" come from one ``signoff sim``
+run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - #
+     - failing case
+     - fix
+     - covering run
+     - result
+   * - 33
+     - The supply row was judged on the kit's standard-cell SPICE
+       netlists, whose devices carry no junction areas and no wiring, and
+       the sequencer's nets carried no wire load. One ``dfrtp_1`` clocked
+       at 400 MHz draws 3.82 uA there against 9.1 uA by the kit's typical
+       Liberty.
+     - Every bench that holds the sequencer simulates each kit cell from
+       Magic's extraction of the kit's layout through generated
+       ``[[cell]]`` entries, and the sequencer's nets carry the routed
+       design's wire loads with a 1.2 margin. The read bench prints the
+       current of each supply group. The sequencer was reworked toward its
+       floor (design failures, "Sequencer at its power floor").
+     - flop bench (project row ``flop_clock_power``), read bench at tt,
+       flow bench (project row ``flow_wire_estimate``)
+     - sim flop at tt: 9.643 uA with the cell's entry, met. Read bench: see
+       the datasheet's supply table (sim read at tt); the supply row is
+       missed and listed with its analysis. Flow bench: no routed net
+       above its estimate.
+   * - 34
+     - No output of the routed sequencer was timed, and at e5 of a write
+       the precharge turned on while the wordline was still open: the
+       wordline fell below 10% 0.353 ns after ``pre_n`` fell below 90% at
+       tt and 0.576 ns after at ss (sim write at tt and ss, before the
+       interlock). The functional models switch both in the same time step,
+       so the testbench could not see it.
+     - A precharge interlock: ``pre_n`` falls only after every group
+       enable is low and a delay cell has passed. The SDC gives every output
+       an output delay or a data check from the access timing, the write
+       order among them, and the flow counts endpoints without a check and
+       fails when that report is missing. The logic bench also runs the
+       synthesised netlist.
+     - write bench at every corner (project row ``write_order``), flow bench
+       (rows ``flow_unconstrained``, ``flow_slack_slow``,
+       ``flow_slack_fast``), logic bench
+     - sim write: 0.144 ns at ff, the worst of the five corners. Flow bench:
+       0 unconstrained endpoints, slack 0.083 ns at the slow Liberty and
+       0.020 ns at the fast one. Logic bench: 0 failures and 0 unknowns on
+       the RTL and on the netlist.
+   * - 35
+     - signoff drops a deck's own copy of any kit cell and simulates the
+       kit's bare netlist in its place, with no warning, so kit cells
+       extracted by a build step would never be simulated.
+     - ``make kit-cells`` writes a ``[[cell]]`` entry with ``parasitics =
+       "c"`` for each kit cell that the netlist or a bench instantiates, and
+       ``make kit-cells-check``, part of ``make test``, fails when a cell has
+       none or when the model bench's cell key leaves one out.
+     - flop bench run once without the ``dfrtp_1`` entry
+     - sim flop at tt without the entry: 3.82 uA, the row missed; with it,
+       9.643 uA.
+   * - 36
+     - The supply budget added up only with lines below their measured
+       floors.
+     - The read bench measures each group from its own supply, so the
+       budget can be checked line by line against the floors. The
+       sequencer's 400 MHz core alone is above its 36 uA line: its three
+       clocked elements and clock buffer take 35 uA on their clock alone by
+       the kit's typical Liberty, before any data or output load.
+     - read bench at tt, split by group
+     - the datasheet's supply table (sim read at tt); the row stays missed
+       and listed, with the attempts in the design failures note.
+
 Changes to the plan
 -------------------
 

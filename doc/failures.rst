@@ -430,8 +430,12 @@ routing. The sequencer drew 110.30 uA before (core 59.00, once-an-access
   162.3 mV at ss and 123.3 mV at fs, now the worst corner, for 1.9 uA more
   in the wordline group (115.63 uA in all). ``and2_1`` wordline drivers
   behind ``nor2_2`` enables gave 116.45 uA and 108.8 mV at fs, so
-  ``and2_2`` stays. The ``and2_1`` sense gate and the latch without reset
-  are kept.
+  ``and2_2`` stays. The latch without reset is kept. The ``and2_1`` sense
+  gate passed the read bench at every corner but not CI: its sense enable
+  rose 1.73 ns after e4 at ss and the pulse was 0.68 ns wide, where the
+  StrongARM needs about 0.95 ns, so the column bench misread 30 accesses at
+  ss and 17 at sf and the model bench found no decision at ss. It is back
+  to ``and2_2``.
 - The upper counter register as ``dfrbp_1``, whose complement output
   replaces the inverter after it, tried before the split was restored:
   114.18 uA, 0.48 uA less in all, but the

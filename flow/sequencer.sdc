@@ -50,10 +50,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built && [llength [get_sce
     set capture_driver [get_pins -of_objects [get_nets capture] -filter "direction == output"]
     create_generated_clock -name capture -source [get_ports clk] -edges {1 3 9} $capture_driver
 
-    # The output register loads on the fall of count[1], which is e0.
+    # The output register loads on the rise of count1_n, which is e0.
     set output_register [get_cells -of_objects [get_pins -of_objects [get_nets data_out] -filter "direction == output"]]
     set output_clock_pin [get_pins -of_objects $output_register -filter "is_clock"]
-    create_generated_clock -name output_load -source [get_ports clk] -edges {5 9 13} $output_clock_pin
+    create_generated_clock -name output_load -source [get_ports clk] -edges {1 5 9} $output_clock_pin
     set_propagated_clock [get_clocks {capture output_load}]
 
     # run rises once, at the first e0, while count[1] is held low, so the output
@@ -73,9 +73,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built && [llength [get_sce
     set_multicycle_path -hold 1 -start -from [get_clocks clk] -to [get_clocks access]
 
     # The window latch switches the phases at e3 and e5. At the slow corner a
-    # phase line lags its clock edge by more than a slot (2.85 ns for a
-    # wordline in the routed timing at ss, -40 C), so the lines are timed
-    # against each other. As a clock of its own, with one rise and one fall an
+    # wordline lags its clock edge by more than a slot in the routed timing,
+    # so the lines are timed against each other. As a clock of its own, with one rise and one fall an
     # access, the window gives every check below its own edge.
     set window_driver [get_pins -of_objects [get_nets window] -filter "direction == output"]
     create_generated_clock -name window -source [get_ports clk] -edges {4 6 12} $window_driver
@@ -110,6 +109,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built && [llength [get_sce
     set_data_check -rise_from [get_ports wen] -to [get_ports din] -setup 0
     set_data_check -rise_from [get_ports wen] -to [get_ports din_n] -setup 0
     set_data_check -rise_from [get_ports az] -fall_to [get_ports sae] -setup 0
+
+    # Auto-zero opens at e2 through window_next and closes at e5 through the
+    # delayed window. The delayed window rises at e3, half a cycle after
+    # window_next, when az is already low, so no fall of az is timed through it.
+    set_false_path -rise_through [get_pins autozero_gate/A1]
 
     # Only window edges are references. The same outputs also move from the
     # counter and the input latches, and STA would take those moves as

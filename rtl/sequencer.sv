@@ -19,13 +19,14 @@ module sequencer (
 
   // CLOCK BUFFER
   // Every register and the window latch are clocked from this kit buffer, so the
-  // clock power is drawn from the sequencer's own supply. clkbuf_1 is the kit's
-  // smallest clock buffer. A clock inverter with the edges renamed draws less,
+  // clock power is drawn from the sequencer's own supply. clkbuf_2: behind a
+  // clkbuf_1 every phase came late enough at ss, -40 C that data_out was still
+  // moving 2 ns after e0. A clock inverter with the edges renamed draws less,
   // but its negative-edge registers miss the reset release at the slow corner
   // (see the design failures).
   logic clock;
 
-  sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
+  sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk), .X(clock));
 
   // RESET RELEASE
   // The edge that releases run is e0 of the first access. Its clock is gated off
@@ -41,14 +42,18 @@ module sequencer (
     else        run <= 1'b1;
 
   // PHASE COUNTER
+  // count[1] starts sense enable at e4 and, through its inverter, clocks the
+  // output register at e0. It drives six gate inputs and a long wire, so its
+  // register has the stronger output: with dfrtp_1 at ss, -40 C sense enable
+  // rose 1.6 ns after e4 and its pulse was 0.85 ns, too short for the
+  // StrongARM; dfrtp_2 gives back 0.1 ns.
   logic [1:0] count;  // Gray: 00 e0-e2, 01 e2-e4, 11 e4-e6, 10 e6-e0
   logic       count1_n;
 
   assign count1_n = ~count[1];
 
-  always_ff @(posedge clock or negedge run)
-    if (!run) count <= 2'b00;
-    else      count <= {count[0], count1_n};
+  sky130_fd_sc_hd__dfrtp_1 count0_register (.CLK(clock), .D(count1_n), .RESET_B(run), .Q(count[0]));
+  sky130_fd_sc_hd__dfrtp_2 count1_register (.CLK(clock), .D(count[0]), .RESET_B(run), .Q(count[1]));
 
   // WINDOW LATCH
   // Open while clock is low, so window follows count 01 from e3 to e5. count moves
@@ -87,9 +92,21 @@ module sequencer (
   // enable at the slow corner. az_n follows az by one stage, so the dummy switch
   // takes its charge after the switch has opened. Sense enable ends at e5, so the
   // StrongARM reset kick falls at the start of the auto-zero window.
-  // and2_1 drives sense enable: the StrongARM's clock inverter and its wire.
-  sky130_fd_sc_hd__and2_1   sense_gate (.A(window), .B(count[1]), .X(sae));
-  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(window), .A2(window_next), .B1_N(write_held), .Y(az));
+  //
+  // Sense enable rises with count[1], through a register, and falls with the
+  // window, through the faster latch, so at ss the pulse lost 0.3 ns of its
+  // 1.25 ns slot and the StrongARM could not decide within it. Sense enable and
+  // the closing of auto-zero therefore take the window through two inverters:
+  // the pulse ends later, and the reset kick still lands before auto-zero
+  // closes. and2_2 drives sense enable, the StrongARM's clock inverter and its
+  // wire: with and2_1 the pulse shrank further.
+  logic window_n;
+  logic sense_window;
+
+  sky130_fd_sc_hd__inv_1    sense_window_inverter (.A(window), .Y(window_n));
+  sky130_fd_sc_hd__inv_1    sense_window_buffer (.A(window_n), .Y(sense_window));
+  sky130_fd_sc_hd__and2_2   sense_gate (.A(sense_window), .B(count[1]), .X(sae));
+  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(sense_window), .A2(window_next), .B1_N(write_held), .Y(az));
   sky130_fd_sc_hd__inv_1    autozero_inverter (.A(az), .Y(az_n));
 
   assign wen = window & write_held;
@@ -139,11 +156,15 @@ module sequencer (
   sky130_fd_sc_hd__nand2b_1 precharge_gate (.A_N(window), .B(groups_off_late), .Y(pre_n));
 
   // OUTPUT REGISTER
-  // Clocked by the fall of count[1], which is e0, so it loads once an access and
-  // not every cycle. The input latches open only after count[1] has fallen, so
-  // write_held still belongs to the access just ended.
-  always_ff @(negedge count[1] or negedge run)
-    if (!run)             data_out <= 1'b0;
-    else if (!write_held) data_out <= sa_q;
+  // Clocked at e0 by the rise of count1_n, so it loads once an access and not
+  // every cycle. The input latches open only after count[1] has fallen, so
+  // write_held still belongs to the access just ended. dfrtp_4 drives data_out:
+  // with a dfrtn_1 on the fall of count[1], data_out at ss, -40 C was still
+  // rising 2 ns after e0.
+  logic output_next;
+
+  assign output_next = write_held ? data_out : sa_q;
+
+  sky130_fd_sc_hd__dfrtp_4 output_register (.CLK(count1_n), .D(output_next), .RESET_B(run), .Q(data_out));
 
 endmodule

@@ -30,7 +30,9 @@ The sense core (preamplifier, its two finger capacitors and the StrongARM
 latch) is drawn in Magic. Every bench that holds the core simulates Magic's
 extraction of it, and the leaf cells, the column wiring and the sequencer are
 simulated from their schematics (xschem netlists and kit-cell SPICE, with
-junction areas and estimated wire loads). "CI" is `signoff run
+junction areas and estimated wire loads); each kit cell of the sequencer is
+simulated from Magic's extraction of the kit's own layout, and each of its
+nets carries the routed design's wire load. "CI" is `signoff run
 signoff/cansense.toml` as run by `.ci/run` on a clean clone on 2026-12-25.
 "Sim" is one `signoff sim signoff/cansense.toml BENCH --corner CORNER` run,
 and "first landing" is the CI run of the design before the core was drawn.
@@ -56,7 +58,7 @@ ff.
 | error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.23 mV | fs | 0.21 mV | first landing |
 | 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | resolved | first landing |
 | wordline at 50% to valid latch output | 4.5 ns | 2.21 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
-| supply current, alternating reads | 120 uA | **122.9 uA, listed** | tt | 110.4 uA | sim read, tt |
+| supply current, alternating reads | 120 uA | **179.0 uA, listed** | tt | 122.9 uA on the kit's bare cell netlists | CI of the previous landing |
 | auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
 | auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
 | plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
@@ -66,12 +68,9 @@ ff.
 
 The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
 to 1.91 mV over the four points). The supply current is listed in
-`signoff/pending` with the attempts made. At tt it splits into 60.9 uA for
-the sequencer, 7.6 uA for the column and 54.4 uA for the sense core (sim
-read, tt, extracted core). On the schematic the sense core draws 44.1 uA, so
-the drawn core's wiring adds about 10 uA of switched current. The sequencer
-now pays for its own clock buffer, and fell from 73.2 uA to 58.7 uA on the
-schematic.
+`signoff/pending` with its analysis and the attempts made; the datasheet
+splits it by supply group (sim read, tt), and the design failures note
+holds the sequencer's attempts at its power floor.
 
 The project holds further rows of its own, each from a case of the design
 review. Rows missed on the extracted core after recorded attempts are listed
