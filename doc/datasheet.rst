@@ -539,9 +539,10 @@ failrate``, run on 2026-12-25). The plot is under Plots below.
 Sequencer
 ---------
 
-The sequencer is 55 cells of sky130_fd_sc_hd from Yosys, 12 of them
+The sequencer is 57 cells of sky130_fd_sc_hd from Yosys, 11 of them
 registers and latches and one a delay cell. The RTL places the clock buffer
-(``clkbuf_1``), the counter's decode, the window latch, the phase drivers,
+(``clkbuf_2``), the counter registers, the counter's decode, the window
+latch, the phase drivers, the output register,
 the precharge interlock and the wordline drivers as kit cells, so their
 sizes are fixed. The stock ORFS flow starts from the same netlist that the
 transistor column simulates, keeps every one of those cells and adds none.
@@ -556,7 +557,7 @@ extraction of the kit's layout, through the ``[[cell]]`` entries that
 when a cell has none). Each net of the sequencer carries a grounded wire
 load from ``synth/wire_loads.txt``, which the flow writes from the routed
 layout's extraction (routed capacitance times 1.2, rounded up to 0.1 fF, at
-least 0.5 fF; 138.2 fF over 64 nets against 111.7 fF routed). The flow
+least 0.5 fF; 144.9 fF over 66 nets against 117.2 fF routed). The flow
 bench fails the project row on any routed net above its estimate.
 
 .. list-table:: Supply current at tt, 1.8 V, 27 C, alternating reads every 10 ns, each group from its own supply (sim read at tt)
@@ -567,20 +568,20 @@ bench fails the project row on any routed net above its estimate.
      - current
    * - sequencer, 400 MHz core
      - clock buffer, counter, window latch and the gates between them
-     - 58.9 uA
+     - 62.1 uA
    * - sequencer, once an access
      - input latches, row decode, output register, write data
-     - 24.7 uA
+     - 25.7 uA
    * - sequencer, phase drivers
-     - ``pre_n`` and its interlock, ``sae``, ``az``, ``az_n``, ``wen`` with
-       the column's gates and wires on them
-     - 20.9 uA
+     - ``pre_n`` and its interlock, the delayed sense window, ``sae``,
+       ``az``, ``az_n``, ``wen``, with the column's gates and wires on them
+     - 24.1 uA
    * - sequencer, wordline drivers
      - wordline gate, group enables, 16 wordline drivers
-     - 11.2 uA
+     - 11.7 uA
    * - column
      - cells, precharge, write driver, SR latch
-     - 8.7 uA
+     - 8.1 uA
    * - sense core
      - preamplifier and StrongARM, extracted
      - 54.7 uA
@@ -595,6 +596,17 @@ so it falls only after every group enable is low and a ``dlygate4sd1_1``
 has passed, while each wordline falls one gate after its group enable. At
 e3 the window raises ``pre_n`` two stages after its own rise, before any
 group enable can rise.
+
+Sense enable rises at e4 through a counter register and falls at e5
+through the window latch, which is faster, and at ss, -40 C the wordline
+lags e3 by more than a slot. Sense enable therefore takes ``count[1]``
+through two inverters and the window through four, and auto-zero closes
+from the same delayed window, so the pulse keeps its width and the bitlines
+split for longer before the StrongARM is clocked. The clock buffer, the
+``count[1]`` register and its inverter have the stronger outputs, and the
+output register is a ``dfrtp_4`` clocked at e0 by ``count1_n``. At ss and
+sf, -40 C ``data_out`` still settles later than 2 ns after e0 (design
+failures, "Slow corner on the kit cells' layouts").
 
 The SDC times every output from the access timing: every line has settled
 by e0 of the next access, and data checks hold the order of the phases at

@@ -433,9 +433,8 @@ routing. The sequencer drew 110.30 uA before (core 59.00, once-an-access
   ``and2_2`` stays. The latch without reset is kept. The ``and2_1`` sense
   gate passed the read bench at every corner but not CI: its sense enable
   rose 1.73 ns after e4 at ss and the pulse was 0.68 ns wide, where the
-  StrongARM needs about 0.95 ns, so the column bench misread 30 accesses at
-  ss and 17 at sf and the model bench found no decision at ss. It is back
-  to ``and2_2``.
+  StrongARM needs about 0.95 ns, so the model bench found no decision at
+  ss. It is back to ``and2_2`` (see the next entry).
 - The upper counter register as ``dfrbp_1``, whose complement output
   replaces the inverter after it, tried before the split was restored:
   114.18 uA, 0.48 uA less in all, but the
@@ -444,13 +443,56 @@ routing. The sequencer drew 110.30 uA before (core 59.00, once-an-access
   for the ``dfrtp_1`` and its inverter; the rest of the difference is the
   routing. Reverted.
 
-The same split by instance of the kept design (115.63 uA) shows what stops
-the row: the clock buffer draws 11.85 uA, the two counter registers
-15.16 uA and 16.58 uA, and the window latch 11.42 uA. The three clocked elements and the
-buffer take 35 uA by the kit's typical Liberty on their clock alone (the
-clock-pin energy of the registers and the latch, the buffer's own energy
-and 10.3 fF of pins and wire), against the architecture's 36 uA for the
-whole core, and their data and output loads take the rest.
+The changes of the next entry, which hold the slow corner, add about 7 uA
+(123.53 uA). The split by instance of the kept design shows what stops the
+row: the clock buffer draws 14.63 uA, the two counter registers 15.30 uA
+and 16.45 uA, and the window latch 11.46 uA. The three clocked elements and
+the buffer take 38 uA by the kit's typical Liberty on their clock alone
+(the clock-pin energy of the registers and the latch, the buffer's own
+energy and 10.9 fF of pins and wire), against the architecture's 36 uA for
+the whole core, and their data and output loads take the rest.
+
+Slow corner on the kit cells' layouts
+-------------------------------------
+
+The first CI run with every kit cell from its extracted layout and the
+routed wire loads failed the column at ss (30 errors) and sf (17), and the
+model bench at ss found no decision. At ss, 1.62 V, -40 C every phase line
+came late: the wordline rose 2.75 ns after e3 and sense enable 1.6 ns to
+1.7 ns after e4, through the clock buffer and a counter register, while it
+fell at e5 through the faster window latch, so the pulse lost up to
+0.57 ns of its 1.25 ns slot; and ``data_out`` was still moving at the column
+bench's sample 2 ns after e0 (one column run at ss with the phase lines
+saved). Each step below was run on the column bench at ss and sf and the
+model bench at ss (``signoff sim``):
+
+- ``and2_2`` sense gate again: pulse 0.85 ns, column 30 errors at ss and
+  15 at sf, no model decision at ss.
+- ``dfrtp_2`` for ``count[1]``: pulse 0.97 ns, the same errors.
+- Sense enable and the closing of auto-zero from the window through two
+  inverters, and ``clkbuf_2`` for the clock: pulse 1.26 ns, model read time
+  within 2.0% at ss; column 15 errors at ss and 15 at sf, at ss each a rising
+  ``data_out`` at 0.68 V at the sample. The model bench's phase run now lasts
+  to the next e0, because sense enable falls after e6 at ss.
+- A ``dfrtp_4`` output register clocked at e0 by ``count1_n`` in place of a
+  ``dfrtn_1`` on the fall of ``count[1]``: 0 errors at sf, 30 at ss. Kept.
+- The ``count[1]`` register's complement (``dfrbp_2``) in place of its
+  inverter: 30 errors at ss and 15 at sf. Reverted.
+
+The next CI run read a split at sense enable of 46.6 mV at ss, 83.2 mV at
+sf and 96.3 mV at fs against the 100 mV row: the faster sense enable now
+came only 0.28 ns after the wordline at ss. A ``o21ai_2`` wordline gate,
+which drives the four group enables, gave 79.0 mV at ss (read bench at ss,
+sf and fs). Sense enable then took ``count[1]`` through its inverter and
+one more, and the window through four inverters in place of two: 0.71 ns
+from the wordline to sense enable at ss and a pulse of 1.14 ns (model
+bench at ss), and a split of 152.7 mV at ss, 190.2 mV at sf, 156.1 mV at fs
+and 348.5 mV at ff (read bench at each).
+
+The column row at ss stays open in the pending list. Static timing gave
+the delayed window's rise at e3 as a late fall of ``az``, which cannot
+happen because ``window_next`` has opened auto-zero half a cycle before, so
+the SDC drops that rise.
 
 A planted RTL fault and the wire-load table
 -------------------------------------------

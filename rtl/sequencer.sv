@@ -50,7 +50,9 @@ module sequencer (
   logic [1:0] count;  // Gray: 00 e0-e2, 01 e2-e4, 11 e4-e6, 10 e6-e0
   logic       count1_n;
 
-  assign count1_n = ~count[1];
+  // count1_n clocks the output register and drives the wordline gate and the
+  // sense path, so its inverter has double drive.
+  sky130_fd_sc_hd__inv_2 count1_inverter (.A(count[1]), .Y(count1_n));
 
   sky130_fd_sc_hd__dfrtp_1 count0_register (.CLK(clock), .D(count1_n), .RESET_B(run), .Q(count[0]));
   sky130_fd_sc_hd__dfrtp_2 count1_register (.CLK(clock), .D(count[0]), .RESET_B(run), .Q(count[1]));
@@ -95,18 +97,23 @@ module sequencer (
   //
   // Sense enable rises with count[1], through a register, and falls with the
   // window, through the faster latch, so at ss the pulse lost 0.3 ns of its
-  // 1.25 ns slot and the StrongARM could not decide within it. Sense enable and
-  // the closing of auto-zero therefore take the window through two inverters:
-  // the pulse ends later, and the reset kick still lands before auto-zero
-  // closes. and2_2 drives sense enable, the StrongARM's clock inverter and its
-  // wire: with and2_1 the pulse shrank further.
-  logic window_n;
-  logic sense_window;
+  // 1.25 ns slot and the StrongARM could not decide within it. The window
+  // therefore reaches sense enable and the closing of auto-zero through four
+  // inverters, and count[1] reaches sense enable through its own inverter and
+  // one more, which also leaves the slow wordline of ss, -40 C time to split
+  // the bitlines. The reset kick still lands before auto-zero closes. and2_2
+  // drives sense enable, the StrongARM's clock inverter and its wire: with
+  // and2_1 the pulse shrank further.
+  logic [3:0] window_delay;
+  logic       sense_count;
 
-  sky130_fd_sc_hd__inv_1    sense_window_inverter (.A(window), .Y(window_n));
-  sky130_fd_sc_hd__inv_1    sense_window_buffer (.A(window_n), .Y(sense_window));
-  sky130_fd_sc_hd__and2_2   sense_gate (.A(sense_window), .B(count[1]), .X(sae));
-  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(sense_window), .A2(window_next), .B1_N(write_held), .Y(az));
+  sky130_fd_sc_hd__inv_1    sense_window_inverter_0 (.A(window), .Y(window_delay[0]));
+  sky130_fd_sc_hd__inv_1    sense_window_inverter_1 (.A(window_delay[0]), .Y(window_delay[1]));
+  sky130_fd_sc_hd__inv_1    sense_window_inverter_2 (.A(window_delay[1]), .Y(window_delay[2]));
+  sky130_fd_sc_hd__inv_1    sense_window_inverter_3 (.A(window_delay[2]), .Y(window_delay[3]));
+  sky130_fd_sc_hd__inv_1    sense_count_inverter (.A(count1_n), .Y(sense_count));
+  sky130_fd_sc_hd__and2_2   sense_gate (.A(window_delay[3]), .B(sense_count), .X(sae));
+  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(window_delay[3]), .A2(window_next), .B1_N(write_held), .Y(az));
   sky130_fd_sc_hd__inv_1    autozero_inverter (.A(az), .Y(az_n));
 
   assign wen = window & write_held;
@@ -119,7 +126,7 @@ module sequencer (
   logic [3:0] group_enable;
   logic [3:0] member_select;
 
-  sky130_fd_sc_hd__o21ai_1 wordline_gate (.A1(write_held), .A2(count1_n), .B1(window), .Y(wordline_enable_n));
+  sky130_fd_sc_hd__o21ai_2 wordline_gate (.A1(write_held), .A2(count1_n), .B1(window), .Y(wordline_enable_n));
 
   for (genvar index = 0; index < 4; index++) begin : select
     assign group_mismatch[index] = row_held[3:2] != index;
