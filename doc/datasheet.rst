@@ -169,7 +169,7 @@ Specification rows
      - CI
    * - Supply current, alternating reads every 10 ns, tt
      - 120 uA
-     - **179.0 uA, missed and listed**
+     - **190.3 uA, missed and listed**
      - tt
      - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
@@ -539,7 +539,7 @@ failrate``, run on 2026-12-25). The plot is under Plots below.
 Sequencer
 ---------
 
-The sequencer is 57 cells of sky130_fd_sc_hd from Yosys, 11 of them
+The sequencer is 60 cells of sky130_fd_sc_hd from Yosys, 11 of them
 registers and latches and one a delay cell. The RTL places the clock buffer
 (``clkbuf_2``), the counter registers, the counter's decode, the window
 latch, the phase drivers, the output register,
@@ -557,7 +557,7 @@ extraction of the kit's layout, through the ``[[cell]]`` entries that
 when a cell has none). Each net of the sequencer carries a grounded wire
 load from ``synth/wire_loads.txt``, which the flow writes from the routed
 layout's extraction (routed capacitance times 1.2, rounded up to 0.1 fF, at
-least 0.5 fF; 144.9 fF over 66 nets against 117.2 fF routed). The flow
+least 0.5 fF; 153.9 fF over 69 nets against 125.0 fF routed). The flow
 bench fails the project row on any routed net above its estimate.
 
 .. list-table:: Supply current at tt, 1.8 V, 27 C, alternating reads every 10 ns, each group from its own supply (sim read at tt)
@@ -568,23 +568,23 @@ bench fails the project row on any routed net above its estimate.
      - current
    * - sequencer, 400 MHz core
      - clock buffer, counter, window latch and the gates between them
-     - 62.1 uA
+     - 64.2 uA
    * - sequencer, once an access
      - input latches, row decode, output register, write data
-     - 25.7 uA
+     - 25.5 uA
    * - sequencer, phase drivers
-     - ``pre_n`` and its interlock, the delayed sense window, ``sae``,
+     - ``pre_n`` and its interlock, the delayed sense path, ``sae``,
        ``az``, ``az_n``, ``wen``, with the column's gates and wires on them
-     - 24.1 uA
+     - 26.1 uA
    * - sequencer, wordline drivers
      - wordline gate, group enables, 16 wordline drivers
-     - 11.7 uA
+     - 12.7 uA
    * - column
      - cells, precharge, write driver, SR latch
-     - 8.1 uA
+     - 7.3 uA
    * - sense core
      - preamplifier and StrongARM, extracted
-     - 54.7 uA
+     - 54.5 uA
 
 The groups add up to the supply row's figure above. What holds the core
 above the architecture's budget, and the attempts to bring the sequencer to

@@ -443,13 +443,14 @@ routing. The sequencer drew 110.30 uA before (core 59.00, once-an-access
   for the ``dfrtp_1`` and its inverter; the rest of the difference is the
   routing. Reverted.
 
-The changes of the next entry, which hold the slow corner, add about 7 uA
-(123.53 uA). The split by instance of the kept design shows what stops the
-row: the clock buffer draws 14.63 uA, the two counter registers 15.30 uA
-and 16.45 uA, and the window latch 11.46 uA. The three clocked elements and
-the buffer take 38 uA by the kit's typical Liberty on their clock alone
+The changes of the next entry, which hold the slow corner, add about 11 uA
+(126.75 uA, with the wire loads of the routed layout at 30% core
+utilisation; the kept floorplan of 29% reads 128.52 uA). The split by
+instance of the kept design shows what stops the row: the clock buffer draws 14.04 uA, the two counter registers 15.15 uA
+and 16.74 uA, and the window latch 11.22 uA. The three clocked elements and
+the buffer take 37 uA by the kit's typical Liberty on their clock alone
 (the clock-pin energy of the registers and the latch, the buffer's own
-energy and 10.9 fF of pins and wire), against the architecture's 36 uA for
+energy and 10.1 fF of pins and wire), against the architecture's 36 uA for
 the whole core, and their data and output loads take the rest.
 
 Slow corner on the kit cells' layouts
@@ -489,7 +490,10 @@ from the wordline to sense enable at ss and a pulse of 1.14 ns (model
 bench at ss), and a split of 152.7 mV at ss, 190.2 mV at sf, 156.1 mV at fs
 and 348.5 mV at ff (read bench at each).
 
-The column row at ss stays open in the pending list. Static timing gave
+An inverter of double drive for ``count1_n``, which clocks the output
+register, left 30 errors at ss and 15 at sf, and kept the split at
+134.5 mV at ss and 143.0 mV at fs with a pulse of 1.28 ns at ss. The column
+row at ss and sf stays open in the pending list. Static timing gave
 the delayed window's rise at e3 as a late fall of ``az``, which cannot
 happen because ``window_next`` has opened auto-zero half a cycle before, so
 the SDC drops that rise.
@@ -503,3 +507,14 @@ net that the table leaves out or on a table net that the netlist lacks. A
 planted fault in the RTL changes the nets, so its build synthesises the
 netlist alone (``make synth``): the logic bench, which catches it, reads the
 RTL and that netlist.
+
+Metal 3 spacing at two pins of the routed sequencer
+---------------------------------------------------
+
+With the delayed sense path the flow placed ``pre_n`` and ``wl[3]`` on
+metal 3 at the right edge of the die, and KLayout found four m3.2 spacing
+errors of 25 nm between each pin shape and the wire that reached it, which
+the router had not reported. The core utilisation is now 29% in place of
+30%, which moves the pins: no router, antenna or KLayout error (flow bench
+run). The wire loads were written again from that layout, and the read
+split at ss is then 106.4 mV (read bench at ss).

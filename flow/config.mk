@@ -30,7 +30,7 @@ SLOW_COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 FAST_HOT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 29
 export PLACE_DENSITY = 0.6
 
 # Every phase output already leaves through a sized kit driver that the column

@@ -58,7 +58,7 @@ ff.
 | error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.23 mV | fs | 0.21 mV | first landing |
 | 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | resolved | first landing |
 | wordline at 50% to valid latch output | 4.5 ns | 2.21 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
-| supply current, alternating reads | 120 uA | **179.0 uA, listed** | tt | 122.9 uA on the kit's bare cell netlists | CI of the previous landing |
+| supply current, alternating reads | 120 uA | **190.3 uA, listed** | tt | 122.9 uA on the kit's bare cell netlists | CI of the previous landing |
 | auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
 | auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
 | plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
