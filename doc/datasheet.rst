@@ -24,7 +24,7 @@ kit's own layout and each of its nets with the routed design's wire load.
 
 Every figure below names its view (model, schematic or extracted layout)
 and the run that made it. "CI" is ``signoff run signoff/cansense.toml`` as
-run by ``.ci/run`` on a clean clone on 2026-12-25. "Sim" is one ``signoff
+run by ``.ci/run`` on a clean clone on 2026-12-26. "Sim" is one ``signoff
 sim signoff/cansense.toml BENCH --corner CORNER`` run of the committed
 design.
 
@@ -126,9 +126,11 @@ rising edge that starts it, and each later clock edge is one more.
      -
 
 The phase drivers are kit gates, so each phase follows its clock edge by a
-gate delay. At tt the wordline reaches half supply 0.76 ns after e3 and
-sense enable 0.57 ns after e4, so the bitlines split for 1.06 ns before the
-StrongARM is clocked (sim read at tt).
+few gate delays. At tt the wordline reaches half supply 1.25 ns after e3 and
+sense enable 0.89 ns after e4, so the bitlines split for 0.90 ns before the
+StrongARM is clocked, and sense enable is 1.27 ns wide; at ss the wordline
+lags e3 by 2.21 ns, the split lasts 0.53 ns and the pulse is 1.29 ns wide
+(model bench phase runs at tt and ss, CI).
 
 Specification rows
 ------------------
@@ -163,9 +165,9 @@ Specification rows
      - CI
    * - Wordline at 50% to valid latch output, ss, 1.62 V, -40 C and 125 C
      - 4.5 ns
-     - 2.21 ns
+     - 1.86 ns
      - ss, -40 C
-     - extracted core, schematic column, kit-cell sequencer
+     - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
    * - Supply current, alternating reads every 10 ns, tt
      - 120 uA
@@ -181,7 +183,7 @@ Specification rows
      - CI
    * - Model read time against the transistors, every corner
      - 10%
-     - 4.1%
+     - 1.6%
      - ss
      - model against extracted core
      - CI
@@ -189,13 +191,13 @@ Specification rows
      - 0 errors
      - 0
      -
-     - extracted core, schematic column, kit-cell sequencer
+     - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
    * - The same at every corner
      - 0 errors
-     - 0 at all five corners
-     -
-     - extracted core, schematic column, kit-cell sequencer
+     - **30 at ss and 15 at sf, listed**
+     - ss
+     - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
    * - Phase margin of each inverter in its auto-zero loop
      - 60 deg
@@ -213,23 +215,23 @@ Specification rows
      - 0
      - 0
      -
-     - RTL with the read-path model
+     - RTL and synthesised netlist with the read-path model
      - CI
    * - Reset test, unknown outputs
      - 0
      - 0
      -
-     - RTL with the read-path model
+     - RTL and synthesised netlist with the read-path model
      - CI
    * - Worst slack, slow Liberty at -40 C and 100 C, 5% derate
      - 0 ns or more
-     - 0.183 ns
-     - ss, -40 C, 1.60 V
+     - 0.067 ns
+     - ss, 100 C, 1.60 V
      - routed sequencer
      - CI
    * - Worst slack, fast Liberty at -40 C and 100 C, 5% derate
      - 0 ns or more
-     - 0.111 ns
+     - 0.020 ns
      - ff, -40 C, 1.95 V
      - routed sequencer
      - CI
@@ -303,25 +305,25 @@ Project rows
      - CI
    * - Bitline split at sense enable, whole column
      - 100 mV or more
-     - 152 mV
-     - fs
+     - 106 mV
+     - ss
      - extracted core, schematic column
      - CI
    * - Lowest bitline during a read, tt
      - 1.0 V or more
-     - 1.43 V
+     - 1.46 V
      - tt
      - schematic column
      - CI
    * - Lowest preamplifier input
      - -0.3 V or more
-     - -0.06 V
+     - -0.05 V
      - sf
      - extracted core, schematic column
      - CI
    * - Highest preamplifier input, margin under vdd + 0.3 V
      - 0 V or more
-     - 0.80 V
+     - 0.84 V
      - fs
      - extracted core, schematic column
      - CI
@@ -369,7 +371,7 @@ Project rows
      - CI
    * - Write order at e5: wordline below 10% to ``pre_n`` below 90%, four writes
      - 0 ns or more
-     - 0.144 ns
+     - 0.130 ns
      - ff
      - schematic column, extracted kit cells with routed wire loads
      - CI
@@ -513,11 +515,13 @@ transistor read deck.
 
 The model's read time is the wordline-to-sense interval plus the decision
 time at the split that the discharge rate gives by sense enable. It is
-within 4.1% of the transistors at every corner. The read time depends on the
-delay input alone, so the failure rate at 10 mV carries the other two. At
-tt, ff and sf no sense amplifier of the 100000 failed (30 ppm is the bound
-from the count). At ss the StrongARM needs 0.95 ns to 1.13 ns of a 1.09 ns
-sense pulse, so small inputs run out of time there.
+within 1.6% of the transistors at every corner (CI). The read time depends
+on the delay input alone, so the failure rate at 10 mV carries the other
+two. The table above and the count below were run before the sequencer's
+rework for the kit cells' layouts, when the sense pulse at ss was 1.09 ns
+and the StrongARM needed 0.95 ns to 1.13 ns of it, so small inputs ran out
+of time there; the pulse is now 1.29 ns at ss (model bench phase run, CI),
+and the count has not been run again.
 
 Failure rate against split
 --------------------------
@@ -622,21 +626,21 @@ and fails when that report is missing.
      - worst hold margin
      - wordline off to precharge on at e5
    * - slow (ss, -40 C, 1.60 V)
-     - 0.083 ns
-     - 0.164 ns
-     - 0.259 ns
+     - 0.084 ns
+     - 0.153 ns
+     - 0.207 ns
    * - slow (ss, 100 C, 1.60 V)
-     - 0.118 ns
-     - 0.239 ns
-     - 0.134 ns
+     - 0.067 ns
+     - 0.234 ns
+     - 0.109 ns
    * - fast (ff, -40 C, 1.95 V)
      - 0.020 ns
      - 0.096 ns
-     - 0.061 ns
+     - 0.057 ns
    * - fast (ff, 100 C, 1.95 V)
      - 0.029 ns
-     - 0.111 ns
-     - 0.048 ns
+     - 0.112 ns
+     - 0.045 ns
 
 Each corner is timed alone on the routed layout with its extracted
 parasitics and a 5% derate. A latch that borrows time shows a slack of
@@ -723,6 +727,9 @@ Open items
 The open rows stand in ``signoff/pending`` with their best figure and the
 attempts made, and are also in the design failures note:
 
+- the column at ss and sf, -40 C: ``data_out`` still settles later than
+  the bench's sample 2 ns after e0 (30 and 15 errors; Sequencer below and
+  the design failures note).
 - supply current at tt (Specification rows, and its split under
   Sequencer), with every kit cell from its extracted layout and the routed
   wire loads; on the kit's bare cell netlists it read 122.9 uA. The
@@ -738,6 +745,6 @@ attempts made, and are also in the design failures note:
   start-up rows.
 
 The stretch offset sigma of 1.5 mV is missed (1.91 mV). At ss the StrongARM
-takes about 0.95 ns of the 1.09 ns sense pulse even for large inputs, so the
-30 mV read under the bounce there resolves with about 0.1 ns to spare. A
-1.2 V supply variant is not covered.
+takes about 0.95 ns to decide even for large inputs, against the column's
+sense pulse of 1.29 ns there (model bench phase run at ss, CI). A 1.2 V
+supply variant is not covered.

@@ -486,10 +486,9 @@ run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
        floor (design failures, "Sequencer at its power floor").
      - flop bench (project row ``flop_clock_power``), read bench at tt,
        flow bench (project row ``flow_wire_estimate``)
-     - sim flop at tt: 9.643 uA with the cell's entry, met. Read bench: see
-       the datasheet's supply table (sim read at tt); the supply row is
-       missed and listed with its analysis. Flow bench: no routed net
-       above its estimate.
+     - CI: 9.643 uA with the cell's entry, met; no routed net above its
+       estimate. Read bench: the datasheet's supply table (sim read at tt);
+       the supply row is missed and listed with its analysis.
    * - 34
      - No output of the routed sequencer was timed, and at e5 of a write
        the precharge turned on while the wordline was still open: the
@@ -506,10 +505,10 @@ run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
      - write bench at every corner (project row ``write_order``), flow bench
        (rows ``flow_unconstrained``, ``flow_slack_slow``,
        ``flow_slack_fast``), logic bench
-     - sim write: 0.144 ns at ff, the worst of the five corners. Flow bench:
-       0 unconstrained endpoints, slack 0.083 ns at the slow Liberty and
-       0.020 ns at the fast one. Logic bench: 0 failures and 0 unknowns on
-       the RTL and on the netlist.
+     - CI: write order 0.130 ns at ff, the worst of the five corners;
+       0 unconstrained endpoints, slack 0.067 ns at the slow Liberty and
+       0.020 ns at the fast one; 0 failures and 0 unknowns on the RTL and
+       on the netlist.
    * - 35
      - signoff drops a deck's own copy of any kit cell and simulates the
        kit's bare netlist in its place, with no warning, so kit cells
@@ -527,7 +526,7 @@ run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
      - The read bench measures each group from its own supply, so the
        budget can be checked line by line against the floors. The
        sequencer's 400 MHz core alone is above its 36 uA line: its three
-       clocked elements and clock buffer take 35 uA on their clock alone by
+       clocked elements and clock buffer take 37 uA on their clock alone by
        the kit's typical Liberty, before any data or output load.
      - read bench at tt, split by group
      - the datasheet's supply table (sim read at tt); the row stays missed

@@ -389,7 +389,8 @@ each on the write bench and the routed timing:
 - a four-input NOR of the four group enables into a NAND with the inverted
   window: 0.014 ns at tt and -0.014 ns at ff, too little;
 - the same with ``dlygate4sd1_1`` between the NOR and the NAND: 0.144 ns
-  (ff) to 0.563 ns (ss) at the five corners. This one is kept.
+  (ff) to 0.563 ns (ss) at the five corners (write bench, one run a
+  corner). This one is kept; the final design reads 0.130 ns at ff (CI).
 
 Static timing takes each arc of a gate on its own, so it saw ``pre_n`` rise
 through the interlock at e3 and fall through the window at e5 of a write,

@@ -20,8 +20,8 @@ module sequencer (
   // CLOCK BUFFER
   // Every register and the window latch are clocked from this kit buffer, so the
   // clock power is drawn from the sequencer's own supply. clkbuf_2: behind a
-  // clkbuf_1 every phase came late enough at ss, -40 C that data_out was still
-  // moving 2 ns after e0. A clock inverter with the edges renamed draws less,
+  // clkbuf_1 every phase came later at ss, -40 C, and the sense pulse and
+  // data_out worst of all. A clock inverter with the edges renamed draws less,
   // but its negative-edge registers miss the reset release at the slow corner
   // (see the design failures).
   logic clock;
@@ -96,8 +96,8 @@ module sequencer (
   // StrongARM reset kick falls at the start of the auto-zero window.
   //
   // Sense enable rises with count[1], through a register, and falls with the
-  // window, through the faster latch, so at ss the pulse lost 0.3 ns of its
-  // 1.25 ns slot and the StrongARM could not decide within it. The window
+  // window, through the faster latch, so at ss the pulse lost up to 0.57 ns of
+  // its 1.25 ns slot and the StrongARM could not decide within it. The window
   // therefore reaches sense enable and the closing of auto-zero through four
   // inverters, and count[1] reaches sense enable through its own inverter and
   // one more, which also leaves the slow wordline of ss, -40 C time to split

@@ -33,7 +33,7 @@ simulated from their schematics (xschem netlists and kit-cell SPICE, with
 junction areas and estimated wire loads); each kit cell of the sequencer is
 simulated from Magic's extraction of the kit's own layout, and each of its
 nets carries the routed design's wire load. "CI" is `signoff run
-signoff/cansense.toml` as run by `.ci/run` on a clean clone on 2026-12-25.
+signoff/cansense.toml` as run by `.ci/run` on a clean clone on 2026-12-26.
 "Sim" is one `signoff sim signoff/cansense.toml BENCH --corner CORNER` run,
 and "first landing" is the CI run of the design before the core was drawn.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf
@@ -53,18 +53,18 @@ ff.
 | row of the specification | limit | extracted core (CI) | where | schematic | run of the schematic figure |
 |---|---|---|---|---|---|
 | column writes and reads the checkerboard and its inverse, tt | 0 errors | 0 | tt | 0 | first landing |
-| the same at every corner | 0 errors | 0 | all five | 0 | first landing |
+| the same at every corner | 0 errors | **30 at ss and 15 at sf, listed** | ss | 0 | first landing |
 | offset sigma after auto-zero, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.91 mV | ss, 1.62 V, 125 C | 1.34 mV | first landing |
 | error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.23 mV | fs | 0.21 mV | first landing |
 | 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | resolved | first landing |
-| wordline at 50% to valid latch output | 4.5 ns | 2.21 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
+| wordline at 50% to valid latch output | 4.5 ns | 1.86 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
 | supply current, alternating reads | 120 uA | **190.3 uA, listed** | tt | 122.9 uA on the kit's bare cell netlists | CI of the previous landing |
 | auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
 | auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
 | plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
-| model read time against the transistors | 10% | 4.1% (model against the extracted core) | ss | | the model simulates no schematic |
-| sequencer bench and reset test (RTL in Icarus with the read-path model) | 0 failures, 0 unknowns | 0 and 0 | | | RTL only |
-| routed sequencer: worst slack at the slow and fast Liberty, each at -40 C and 100 C, with a 5% derate, violations | at least 0 ns, 0 violations | 0.183 ns and 0.111 ns, 0 violations | slow, -40 C | | routed layout only |
+| model read time against the transistors | 10% | 1.6% (model against the extracted core) | ss | | the model simulates no schematic |
+| sequencer bench and reset test (RTL and synthesised netlist in Icarus with the read-path model) | 0 failures, 0 unknowns | 0 and 0 on each | | | RTL and netlist only |
+| routed sequencer: worst slack at the slow and fast Liberty, each at -40 C and 100 C, with a 5% derate, violations | at least 0 ns, 0 violations | 0.067 ns and 0.020 ns, 0 violations | fast, -40 C | | routed layout only |
 
 The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
 to 1.91 mV over the four points). The supply current is listed in
@@ -84,10 +84,10 @@ in `signoff/pending` with their best figure.
 | auto-zero phase margin at the same 20 points | at least 60 deg | **53.8 deg, listed** | fs, 1.62 V, -40 C |
 | offset with no mismatch | at most 0.5 mV | **0.92 mV, listed** (0.35 mV at tt, 0.03 mV at ss) | fs |
 | mean offset of the 30 samples (stretch) | within 0.5 mV | 0.46 mV | tt, 1.62 V, 125 C |
-| bitline split at sense enable, whole column | at least 100 mV | 152 mV | fs |
-| lowest bitline during a read | at least 1.0 V | 1.43 V | tt |
-| lowest preamplifier input | at least -0.3 V | -0.06 V | sf |
-| highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.80 V | fs |
+| bitline split at sense enable, whole column | at least 100 mV | 106 mV | ss |
+| lowest bitline during a read | at least 1.0 V | 1.46 V | tt |
+| lowest preamplifier input | at least -0.3 V | -0.05 V | sf |
+| highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.84 V | fs |
 | 30 mV split under 100 mV bounce, both polarities, before sense enable falls | resolved | resolved | all five |
 | bounce error, 10 fixed-seed mismatch samples | 3 mV | 1.89 mV | ss |
 | read current of one cell | 40 uA to 60 uA | 47.5 uA | tt |
@@ -95,6 +95,9 @@ in `signoff/pending` with their best figure.
 | cell write under mismatch, 30 samples at sf and fs, both temperature ends | within 2.5 ns | 1.31 ns | fs, 125 C |
 | cell holds its data on a read under mismatch, same samples | no flip | no flip | all 120 |
 | read bump of the low cell node (stretch) | 100 mV | 94.8 mV | fs, -40 C |
+| write order at e5: wordline below 10% before `pre_n` below 90% | at least 0 ns | 0.130 ns | ff |
+| clock current of one `dfrtp_1` at 400 MHz, data held, tt | 6.825 uA to 11.375 uA | 9.643 uA (3.82 uA without its extracted layout) | tt |
+| routed sequencer endpoints without a check; routed nets above their wire-load estimate | 0; 0 | 0; 0 | |
 
 The four planted faults are caught in CI. Dropping the bitline plate's dummy
 hookup moves the plate match to 64%. A StrongARM input pair crossed in both
@@ -160,9 +163,14 @@ committed. `.ci/run` installs what it is missing and runs `make test`.
 
 ## Run times
 
-The whole CI on a clean clone with 8 cores took 821 s on 2026-12-25, 689 s
+The whole CI on a clean clone with 8 cores took 1027 s on 2026-12-26, 855 s
 of it in the benches of the column configuration, run side by side, and
-126 s in its four planted faults. The longest runs are the column bench,
+166 s in its four planted faults; the shell's `times` gave 116.6 minutes of
+user and 1.3 minutes of system time in the tools. With the kit's bare cell
+netlists the run took 821 s (2026-12-25); the 206 s more come with every
+kit cell from its extracted layout, the sequencer's wire loads and its
+larger netlist, which were not timed apart. On 2 cores the CPU time alone
+gives at least 59 minutes of wall time; no 2-core run was made. The longest runs are the column bench,
 about 6.2 minutes a corner with the five corners running together, and the
 model bench, about 5 minutes a corner (its ngspice decks, up to three at a
 time, and the model in Icarus). Each read run takes about two minutes, each
