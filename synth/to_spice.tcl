@@ -15,22 +15,16 @@ set groups {
   wordline {wordline_enable_n group_enable* wl*}
 }
 
-proc net_name {text} {
-  set text [string trim $text]
-  set text [string trimleft $text "\\"]
-  if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\[([0-9]+)\]$} $text -> base index]} {
-    return $base$index
-  }
-  if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
-    error "net name not understood: $text"
-  }
-  return $text
-}
-
 if {[llength $argv] ni {1 2}} {
   error "usage: tclsh synth/to_spice.tcl NETLIST.v ?WIRE_LOADS?"
 }
 source [file join [file dirname [file normalize [info script]]] .. flow wire_loads.tcl]
+
+# A Verilog net's SPICE name is the one that the wire-load table uses, so
+# both come from the same procedure.
+proc net_name {text} {
+  return [wire_loads::spice_name [string trim $text]]
+}
 
 # KIT PIN ORDER
 set kit $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
