@@ -166,8 +166,9 @@ module sequencer (
   // Clocked at e0 by the rise of count1_n, so it loads once an access and not
   // every cycle. The input latches open only after count[1] has fallen, so
   // write_held still belongs to the access just ended. dfrtp_4 drives data_out:
-  // with a dfrtn_1 on the fall of count[1], data_out at ss, -40 C was still
-  // rising 2 ns after e0.
+  // with a dfrtn_1 on the fall of count[1], data_out at ss and sf, -40 C was
+  // still moving 2 ns after e0. This register settles it at sf but not at ss,
+  // which stays on the pending list.
   logic output_next;
 
   assign output_next = write_held ? data_out : sa_q;
