@@ -12,7 +12,7 @@ CELL_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice)
 KIT_CELLS := signoff/kit_cells.toml
 CONFIGS := $(filter-out %.limits.toml $(KIT_CELLS),$(wildcard signoff/*.toml))
 
-.PHONY: all synth cells calc-test bench-test kit-cells kit-cells-check combs layout layout-png column flow failrate plots test clean
+.PHONY: all synth cells calc-test bench-test kit-cells kit-cells-check combs layout layout-png column flow phase-timing failrate plots test clean
 
 all: cells $(BUILD)/cells/sense_core.spice $(BUILD)/spice/sequencer.spice layout
 
@@ -85,7 +85,8 @@ synth: $(BUILD)/synth/sequencer.v
 # KIT CELLS
 # signoff simulates a kit cell from its extracted layout only where the
 # configuration has an entry for it, so the check fails on a cell without one.
-KIT_CELL_SOURCES = $(BUILD)/spice/sequencer.spice $(wildcard benches/*.sp benches/*.inc) benches/model.tcl
+KIT_CELL_SOURCES = $(BUILD)/spice/sequencer.spice $(wildcard benches/*.sp benches/*.inc) \
+  benches/model.tcl benches/timed.tcl benches/phases.tcl
 
 kit-cells: $(BUILD)/spice/sequencer.spice
 	tclsh synth/kit_cells.tcl write $(KIT_CELL_SOURCES) > $(KIT_CELLS).tmp && mv $(KIT_CELLS).tmp $(KIT_CELLS)
@@ -105,6 +106,25 @@ flow: all
 test: all calc-test bench-test kit-cells-check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# PHASE TIMING
+# The table from which the sense core's benches take the column's phase
+# timing, written from the phases bench at every point where they run. The
+# phases bench fails its rows against a stale table, so each run's figures
+# are not waited for, and the table writer checks that every log is whole.
+# Each point is a corner at one supply and temperature, so each run makes one log.
+PHASE_POINTS := tt,1.8,27 ss,1.62,-40 ff,1.98,125 sf,1.62,-40 fs,1.62,125 \
+  tt,1.62,-40 tt,1.62,125 ss,1.62,125
+
+phase-timing: all
+	@rm -rf $(BUILD)/phase-timing
+	@for point in $(PHASE_POINTS); do \
+	  set -- $$(echo $$point | tr ',' ' '); \
+	  signoff sim signoff/cansense.toml phases --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	    --out $(BUILD)/phase-timing/$$1_$$2_$$3 > /dev/null & \
+	done; wait
+	tclsh benches/phases.tcl table $(BUILD)/phase-timing/*/spec/phases/*/command.log > benches/phase_timing.txt.tmp
+	mv benches/phase_timing.txt.tmp benches/phase_timing.txt
 
 # FAILURE RATE
 # The model bench runs at each corner under signoff, and the model then counts
@@ -141,7 +161,11 @@ OFFSET_POINT := --corner ss --at temp=125 --at vdd=1.62 --samples 30
 
 plots: all
 	@mkdir -p $(PLOTS)
-	printf 'include = "signoff/cansense.toml"\n\n[[bench]]\nname = "bounced_read"\ndeck = "benches/bounced_read.sp"\n' > $(PLOTS)/plots.toml
+	printf '%s\n' 'include = "signoff/cansense.toml"' '' '[[bench]]' 'name = "bounced_read"' \
+	  'command = "tclsh benches/timed.tcl benches/bounced_read.sp"' \
+	  'cell = ["sense_core", "sram_cell", "cell_load", "precharge", "write_driver", "sr_latch",' \
+	  '  "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",' \
+	  '  "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__o21bai_1"]' > $(PLOTS)/plots.toml
 	signoff sim $(PLOTS)/plots.toml bounced_read --corner ss --out $(PLOTS)/bounced_read
 	signoff sim signoff/cansense.toml offset $(OFFSET_POINT) --out $(PLOTS)/offset || true
 	$(PLOT_PYTHON) doc/plots.py bounced-read $(PLOTS)/bounced_read/spec/bounced_read/ss/bounced_read.txt \

@@ -1,37 +1,31 @@
 Sense core threshold shift under a supply and ground bounce at sense enable
 
-.param split=0 bounce_dd=0 bounce_ss=0 latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p bounce_edge=200p
+.param split=0 bounce_dd=0 bounce_ss=0 latch_q=0 bl_edge=200p bounce_edge=200p
 
 * SUPPLY AND BOUNCE
-* Both rails step by the bounce amplitude as sae rises, vdd down and vss up.
+* Both rails step by the bounce amplitude as sense enable rises, vdd down and
+* vss up, the step centred on sense enable's 50% time in the column.
 vsupply vdd_ext 0 {vdd}
-vbounce_dd vdd_ext vdd pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce_dd})
-vbounce_ss vss 0 pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce_ss})
-
-* PHASE DRIVERS
-* The drivers sit on the bounced rails, and their inputs are referred to the bounced ground.
-vaz az_in vss pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
-vazn az_n_in vss pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vpre pre_in vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in vss pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
-xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
-xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
-xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
-xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
+vbounce_dd vdd_ext vdd pwl(0 0 {t_sense-bounce_edge/2} 0 {t_sense+bounce_edge/2} {bounce_dd})
+vbounce_ss vss 0 pwl(0 0 {t_sense-bounce_edge/2} 0 {t_sense+bounce_edge/2} {bounce_ss})
 
 * BITLINES
-* The bitline sources are referred to the bounced ground.
-vbl bl_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
-vblb blb_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+* The bitline sources are referred to the bounced ground, and set the split
+* from the wordline's 50% time in the column until the precharge turns on.
+* The phase drivers sit on the bounced rails.
+vbl bl_src vss pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,-split)}
++ {t_precharge_on} {vdd-max(0,-split)} {t_precharge_on+bl_edge} {vdd})
+vblb blb_src vss pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,split)}
++ {t_precharge_on} {vdd-max(0,split)} {t_precharge_on+bl_edge} {vdd})
 rbl bl_src bl 1k
 rblb blb_src blb 1k
-xload bl blb vdd vss cell_load
-xprech bl blb pre_n vdd precharge
+.include benches/bitline.inc
 
 * SENSE CORE AND LATCH
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
 xlatch s_n r_n q q_n vdd vss sr_latch
+cs_n s_n vss 2f
+cr_n r_n vss 2f
 .ic v(q)={latch_q*vdd} v(q_n)={(1-latch_q)*vdd}
 
 .control
@@ -61,17 +55,18 @@ while case lt 4
   alterparam bounce_ss = $&ss
   alterparam latch_q = 0
 
-  * Threshold by bisection, each read preset to zero, the value a failed run leaves. The sign
-  * is read on the latch nodes, because near the threshold the buffered outputs have not
-  * moved by the deadline, and their small differences follow the bounce, not the decision.
+  * Threshold by bisection, with 50 ps steps as in the offset bench, each read preset to
+  * zero, the value a failed run leaves. The sign is read on the latch nodes, because near
+  * the threshold the buffered outputs have not moved by the deadline, and their small
+  * differences follow the bounce, not the decision.
   let low = -25e-3
   let high = 25e-3
   let read = 0
   alterparam split = $&low
   reset
-  tran 10p 10.2n
+  tran 50p $&t_sense_end
   let last = length(v(s_n)) - 1
-  if time[last] gt 10.19n
+  if time[last] gt t_sense_end - 1p
     let middle_rail = (v(vdd)[0] - dd + ss) / 2
     meas tran sae_fall when v(sae)=$&middle_rail fall=1
     let deadline = sae_fall - 100p
@@ -84,9 +79,9 @@ while case lt 4
   let read = 0
   alterparam split = $&high
   reset
-  tran 10p 10.2n
+  tran 50p $&t_sense_end
   let last = length(v(s_n)) - 1
-  if time[last] gt 10.19n
+  if time[last] gt t_sense_end - 1p
     let middle_rail = (v(vdd)[0] - dd + ss) / 2
     meas tran sae_fall when v(sae)=$&middle_rail fall=1
     let deadline = sae_fall - 100p
@@ -110,9 +105,9 @@ while case lt 4
     let read = 0
     alterparam split = $&middle
     reset
-    tran 10p 10.2n
+    tran 50p $&t_sense_end
     let last = length(v(s_n)) - 1
-    if time[last] gt 10.19n
+    if time[last] gt t_sense_end - 1p
       let middle_rail = (v(vdd)[0] - dd + ss) / 2
       meas tran sae_fall when v(sae)=$&middle_rail fall=1
       let deadline = sae_fall - 100p
@@ -136,13 +131,14 @@ while case lt 4
 
   * A 30 mV split in each polarity, with the latch starting on the other data. A read counts
   * when the StrongARM outputs are more than half the squeezed supply apart the right way
-  * 0.1 ns before sense enable falls at e5, and the latch has flipped past half of it by e6,
-  * well before data_out is loaded at e0. The bisection above reads the sign at the same time.
+  * 0.1 ns before sense enable falls, and the latch has flipped past half of it by the end of
+  * the run, well before data_out is loaded at e0. The bisection above reads the sign at the
+  * same time.
   let ok_one = 0
   alterparam split = 30m
   alterparam latch_q = 0
   reset
-  tran 10p 11.25n
+  tran 50p $&t_sense_end
   let middle_rail = (v(vdd)[0] - dd + ss) / 2
   meas tran sae_fall when v(sae)=$&middle_rail fall=1
   let deadline = sae_fall - 100p
@@ -150,13 +146,13 @@ while case lt 4
   meas tran r_sense find v(r_n) at=$&deadline
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
-  let ok_one = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] gt swing / 2) and (r_sense - s_sense gt swing / 2)
+  let ok_one = (time[last] gt t_sense_end - 1p) and (v(q)[last] - v(vss)[last] gt swing / 2) and (r_sense - s_sense gt swing / 2)
   destroy all
   let ok_zero = 0
   alterparam split = -30m
   alterparam latch_q = 1
   reset
-  tran 10p 11.25n
+  tran 50p $&t_sense_end
   let middle_rail = (v(vdd)[0] - dd + ss) / 2
   meas tran sae_fall when v(sae)=$&middle_rail fall=1
   let deadline = sae_fall - 100p
@@ -164,7 +160,7 @@ while case lt 4
   meas tran r_sense find v(r_n) at=$&deadline
   let last = length(v(q)) - 1
   let swing = v(vdd)[last] - v(vss)[last]
-  let ok_zero = (time[last] gt 11.24n) and (v(q)[last] - v(vss)[last] lt swing / 2) and (s_sense - r_sense gt swing / 2)
+  let ok_zero = (time[last] gt t_sense_end - 1p) and (v(q)[last] - v(vss)[last] lt swing / 2) and (s_sense - r_sense gt swing / 2)
   destroy all
   let resolved[case] = ok_one and ok_zero
 

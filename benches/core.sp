@@ -3,6 +3,11 @@ Sense core alone reading a 30 mV bitline split set through 1 kohm, both polariti
 .param split=30m latch_q=0
 .param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
 
+* END OF A READ
+* The read checks run to e6, 1.25 ns after sense enable falls.
+.param t_sense_end=11.25n
+.csparam t_sense_end={t_sense_end}
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0

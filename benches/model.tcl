@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] phases.tcl]
+
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable parallel 3
@@ -121,16 +123,10 @@ proc model::read_error_pct {model_ns transistor_ns} {
 # The extraction flattens the core, so the StrongARM's latch node is xsa_latl there
 # and xsa.latl in the schematic. The preamplifier outputs are nets of the core itself.
 proc model::core_nets {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase {\n\.subckt\s+sense_core\s([^\n]*)\n(.*?)\n\.ends} "\n$text" -> ports body]} {
-        error "model: no sense_core subcircuit in $netlist"
+    if {[timed::flat_core $netlist]} {
+        return {latl xdut.xsa_latl latr xdut.xsa_latr outl xdut.outl outr xdut.outr}
     }
-    if {[regexp -nocase -line {^\s*xpre\s} $body]} {
-        return {latl xdut.xsa.latl latr xdut.xsa.latr outl xdut.outl outr xdut.outr}
-    }
-    return {latl xdut.xsa_latl latr xdut.xsa_latr outl xdut.outl outr xdut.outr}
+    return {latl xdut.xsa.latl latr xdut.xsa.latr outl xdut.outl outr xdut.outr}
 }
 
 # DECKS
@@ -181,9 +177,9 @@ proc model::read_deck {header netlist} {
 # RUNS
 # Runs at most $parallel at once, each writing NAME.log in the directory. A run is
 # ngspice on NAME.sp, unless program is given: a command prefix that returns the
-# command line of a run from its name. A run listed in the dict follows lists the
-# command that writes the deck of the next run once its own log is in, and that
-# run goes to the head of the queue.
+# command line of a run from its name. A run listed in the dict follows gives the
+# runs that wait for it and the command that writes their decks once its own log
+# is in, and those runs go to the head of the queue.
 proc model::simulate {directory names {follows {}} {program {}}} {
     variable parallel
     variable running 0
@@ -239,9 +235,9 @@ proc model::reap {channel directory name} {
     } elseif {[dict exists $after $name]} {
         lassign [dict get $after $name] next command
         if {[catch {uplevel #0 $command} message]} {
-            lappend failed "$next ($message)"
+            lappend failed "[join $next {, }] ($message)"
         } else {
-            set queue [linsert $queue 0 $next]
+            set queue [concat $next $queue]
         }
     }
     incr running -1
@@ -262,85 +258,25 @@ proc model::log_figures {directory name} {
     return $result
 }
 
-# PHASE DRIVERS
-# The kit-cell sequencer alone with the loads that the column puts on its phase lines:
-# one cell on wl0, the precharge, the write driver and the sense core on held
-# bitlines, and the wire loads of the column netlist. The first access reads row 0.
-proc model::phases_deck {header netlist} {
-    variable root
-    set deck "cansense model: phase drivers of the sequencer with their loads\n"
-    append deck [includes $header $netlist]
-    append deck ".include [file join $root build spice sequencer.spice]\n"
-    append deck {
-* SUPPLY, CLOCK AND INPUTS
-vdd vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 1.25n 60p 60p 1.19n 2.5n)
-vrst rst_n_source 0 pwl(0 0 7.5n 0 7.58n {vdd})
-rclk clk_source clk 1k
-rrst rst_n_source rst_n 1k
-rrow0 row0 0 1k
-rrow1 row1 0 1k
-rrow2 row2 0 1k
-rrow3 row3 0 1k
-rwrite write_en 0 1k
-rdata data_in 0 1k
-
-xseq clk rst_n row3 row2 row1 row0 write_en data_in sa_q pre_n az az_n
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wen din din_n sae data_out vdd vdd vdd vdd 0 sequencer
-
-* LOADS
-vbl bl 0 {vdd}
-vblb blb 0 {vdd}
-xcell0 bl blb wl0 vdd 0 sram_cell
-xprecharge bl blb pre_n vdd precharge
-xwrite bl blb wen din din_n 0 write_driver
-xsense bl blb az az_n sae s_n r_n vdd 0 sense_core
-xlatch s_n r_n sa_q sa_q_n vdd 0 sr_latch
-cwl0 wl0 0 5f
-cwl1 wl1 0 5f
-cpre_n pre_n 0 8f
-cwen wen 0 8f
-cdin din 0 8f
-cdin_n din_n 0 8f
-caz az 0 10f
-caz_n az_n 0 10f
-csae sae 0 10f
-csa_q sa_q 0 10f
-cs_n s_n 0 2f
-cr_n r_n 0 2f
-cdata_out data_out 0 10f
-.ic v(sa_q)=0 v(sa_q_n)={vdd}
-
-.control
-set num_threads=1
-save v(vdd) v(wl0) v(sae)
-* To the next e0: at ss, -40 C sense enable falls after e6.
-tran 10p 18.75n
-let half = v(vdd)[0] / 2
-let wordline = -1
-let sense_rise = -1
-let sense_fall = -1
-meas tran wordline when v(wl0)=$&half rise=1 td=8.75n
-meas tran sense_rise when v(sae)=$&half rise=1 td=8.75n
-meas tran sense_fall when v(sae)=$&half fall=1 td=8.75n
-if wordline lt 0 | sense_rise lt 0 | sense_fall lt 0
-  echo "phases: wordline or sense enable edge not found"
-  quit 1
-end
-let wordline_to_sense_ns = 1e9 * (sense_rise - wordline)
-let sense_width_ns = 1e9 * (sense_fall - sense_rise)
-let wordline_after_e3_ns = 1e9 * (wordline - 12.5e-9)
-let sense_after_e4_ns = 1e9 * (sense_rise - 13.75e-9)
-echo "wordline_to_sense_ns = $&wordline_to_sense_ns"
-echo "sense_width_ns = $&sense_width_ns"
-echo "wordline_after_e3_ns = $&wordline_after_e3_ns"
-echo "sense_after_e4_ns = $&sense_after_e4_ns"
-quit 0
-.endc
-.end
+# PHASE TIMING
+# The column's read at the corner, the run of the phases bench. Its edges time
+# the threshold and decision decks, and give the model its wordline-to-sense
+# time and the width of sense enable, each at half supply.
+proc model::phase_edges {directory} {
+    set path [file join $directory phases.log]
+    set edges [phases::read_edges [timed::read_file $path "phases log"] phases.log]
+    phases::complete $edges $phases::column_edges phases.log
+    return $edges
 }
-    return $deck
+
+proc model::phase_figures {edges} {
+    set wordline [timed::crossing $edges wl0 rise]
+    set wordline_off [timed::crossing $edges wl0 fall]
+    set sense [timed::crossing $edges sae rise]
+    set sense_off [timed::crossing $edges sae fall]
+    return [dict create wordline_to_sense_ns [list [expr {$sense - $wordline}]] \
+        wordline_width_ns [list [expr {$wordline_off - $wordline}]] \
+        sense_width_ns [list [expr {$sense_off - $sense}]]]
 }
 
 # BITLINE DISCHARGE
@@ -425,39 +361,29 @@ quit 0
 }
 
 # DECISION TIME
-# The sense core and its SR latch read a split set through 1 kohm at e3, as in the
+# The sense core and its SR latch read a split set through 1 kohm, as in the
 # split bench, at each input of the list beyond the threshold with no mismatch, in
-# both polarities. Each read starts from the opposite data. The StrongARM time runs
-# from sense enable to its falling output (s_n on a 1, r_n on a 0), and the latch
-# time from there to the latch output.
-proc model::decision_deck {header netlist nets offset_mv} {
+# both polarities, clocked as the column clocks them. Each read starts from the
+# opposite data. The StrongARM time runs from sense enable to its falling output
+# (s_n on a 1, r_n on a 0), and the latch time from there to the latch output.
+proc model::decision_deck {header netlist nets offset_mv edges} {
     variable splits_mv
     set deck "cansense model: decision time of the sense core against its split\n"
-    append deck [includes $header $netlist]
     append deck {
-.param split=30m latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
+.param split=30m latch_q=0 bl_edge=200p
 
-* SUPPLY AND PHASES
+* SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
-vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
-vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vpre pre_in 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
-xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
-xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
-xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
-xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
-csae sae vss 10f
 
 * BITLINES
-vbl bl_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
-vblb blb_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+vbl bl_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,-split)}
++ {t_precharge_on} {vdd-max(0,-split)} {t_precharge_on+bl_edge} {vdd})
+vblb blb_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,split)}
++ {t_precharge_on} {vdd-max(0,split)} {t_precharge_on+bl_edge} {vdd})
 rbl bl_src bl 1k
 rblb blb_src blb 1k
-xload bl blb vdd vss cell_load
-xprech bl blb pre_n vdd precharge
+.include benches/bitline.inc
 
 * SENSE CORE, LATCH AND OUTPUT REGISTER INPUT
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
@@ -471,6 +397,8 @@ xmux q vss vss vss vss vdd vdd mux_out sky130_fd_sc_hd__mux2_1
 .control
 set num_threads=1
 save v(vdd) v(sae) v(s_n) v(r_n) v(q) v(@OUTL@) v(@OUTR@)
+* Small inputs decide late, so each read runs 2 ns past sense enable's fall.
+let decision_end = t_sense_off + 2n
 }
     foreach split $splits_mv {
         foreach value {1 0} {
@@ -483,7 +411,7 @@ save v(vdd) v(sae) v(s_n) v(r_n) v(q) v(@OUTL@) v(@OUTR@)
 alterparam split = @SPLIT@m
 alterparam latch_q = @START@
 reset
-tran 5p 12n
+tran 5p $&decision_end
 let half = v(vdd)[0] / 2
 let sense = -1
 let decided = -1
@@ -517,54 +445,48 @@ destroy all
         }
     }
     append deck "quit 0\n.endc\n.end\n"
-    return [string map [list @OUTL@ [dict get $nets outl] @OUTR@ [dict get $nets outr]] $deck]
+    set deck [string map [list @OUTL@ [dict get $nets outl] @OUTR@ [dict get $nets outr]] $deck]
+    return [timed::deck $deck $header $netlist $edges]
 }
 
 # The decision run reads its inputs beyond the threshold that the run with no
 # mismatch has found.
 proc model::write_decision {directory header netlist nets} {
     set offset [figure [log_figures $directory threshold] threshold_none_mv]
-    write [file join $directory decision.sp] [decision_deck $header $netlist $nets $offset]
+    write [file join $directory decision.sp] \
+        [decision_deck $header $netlist $nets $offset [phase_edges $directory]]
 }
 
 # THRESHOLD
 # The split at which the decision on the latch nodes turns, found by bisection with
 # no bounce and with both rails stepping 100 mV as sense enable rises, as in the
-# bounce bench. The sources and drivers sit on the bounced rails.
-proc model::threshold_deck {header netlist nets} {
+# bounce bench, clocked as the column clocks it. The sources and drivers sit on
+# the bounced rails.
+proc model::threshold_deck {header netlist nets edges} {
     variable bounce_mv
     set deck "cansense model: threshold of the sense core with and without bounce\n"
-    append deck [includes $header $netlist]
     append deck {
-.param split=0 bounce=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p bounce_edge=200p
+.param split=0 bounce=0 bl_edge=200p bounce_edge=200p
 
 * SUPPLY AND BOUNCE
 vsupply vdd_ext 0 {vdd}
-vbounce_dd vdd_ext vdd pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce})
-vbounce_ss vss 0 pwl(0 0 {t_e4} 0 {t_e4+bounce_edge} {bounce})
-
-* PHASES
-vaz az_in vss pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
-vazn az_n_in vss pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vpre pre_in vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in vss pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
-xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
-xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
-xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
-xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
+vbounce_dd vdd_ext vdd pwl(0 0 {t_sense-bounce_edge/2} 0 {t_sense+bounce_edge/2} {bounce})
+vbounce_ss vss 0 pwl(0 0 {t_sense-bounce_edge/2} 0 {t_sense+bounce_edge/2} {bounce})
 
 * BITLINES
-vbl bl_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
-vblb blb_src vss pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+vbl bl_src vss pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,-split)}
++ {t_precharge_on} {vdd-max(0,-split)} {t_precharge_on+bl_edge} {vdd})
+vblb blb_src vss pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,split)}
++ {t_precharge_on} {vdd-max(0,split)} {t_precharge_on+bl_edge} {vdd})
 rbl bl_src bl 1k
 rblb blb_src blb 1k
-xload bl blb vdd vss cell_load
-xprech bl blb pre_n vdd precharge
+.include benches/bitline.inc
 
 * SENSE CORE AND LATCH
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
 xlatch s_n r_n q q_n vdd vss sr_latch
+cs_n s_n vss 2f
+cr_n r_n vss 2f
 .ic v(q)=0 v(q_n)={vdd}
 
 .control
@@ -573,7 +495,8 @@ save v(vdd) v(vss) v(sae) v(@LATL@) v(@LATR@)
 }
     foreach {case amplitude} [list none 0 bounce [expr {$bounce_mv * 1e-3}]] {
         append deck [string map [list @CASE@ $case @AMPLITUDE@ $amplitude] {
-* Each read is preset to zero, the value that a failed run leaves behind.
+* Each read is preset to zero, the value that a failed run leaves behind. The steps
+* are 50 ps long, as in the offset bench.
 alterparam bounce = @AMPLITUDE@
 let low = -50e-3
 let high = 50e-3
@@ -591,9 +514,9 @@ while step lt 13
   let read = 0
   alterparam split = $&middle
   reset
-  tran 10p 10.2n
+  tran 50p $&t_sense_end
   let last = length(v(sae)) - 1
-  if time[last] gt 10.19n
+  if time[last] gt t_sense_end - 1p
     let middle_rail = v(vdd)[0] / 2
     meas tran sense_fall when v(sae)=$&middle_rail fall=1
     let deadline = sense_fall - 100p
@@ -628,18 +551,36 @@ echo "threshold_@CASE@_mv = $&threshold_@CASE@_mv"
 }]
     }
     append deck "quit 0\n.endc\n.end\n"
-    return [string map [list @LATL@ [dict get $nets latl] @LATR@ [dict get $nets latr]] $deck]
+    set deck [string map [list @LATL@ [dict get $nets latl] @LATR@ [dict get $nets latr]] $deck]
+    return [timed::deck $deck $header $netlist $edges]
+}
+
+# The threshold runs, with no mismatch and on each sample, once the column's
+# read has given their timing
+proc model::write_thresholds {directory header netlist nets} {
+    variable samples
+    set edges [phase_edges $directory]
+    write [file join $directory threshold.sp] [threshold_deck $header $netlist $nets $edges]
+    foreach seed $samples {
+        write [file join $directory threshold_seed$seed.sp] \
+            [threshold_deck [file join $directory header_seed$seed.spice] $netlist $nets $edges]
+    }
 }
 
 # PARAMETER FILE
 # Decision lines hold the input beyond the threshold with no mismatch, so the
-# table and the offset draw do not count the systematic offset twice.
+# table and the offset draw do not count the systematic offset twice. The split
+# stops growing when the wordline falls, which at the slow corners is before
+# sense enable rises, so the rate is taken over the time that the wordline is
+# high before sense enable.
 proc model::parameters {phases bitline decision nominal samples corner source} {
     set wordline_to_sense [figure $phases wordline_to_sense_ns]
+    set wordline_width [figure $phases wordline_width_ns]
     set sense_width [figure $phases sense_width_ns]
+    set split_time [expr {min($wordline_to_sense, $wordline_width)}]
     set split_at_sense [interpolate [series $bitline discharge_time_ns] \
-        [series $bitline discharge_split_mv] $wordline_to_sense]
-    set rate [expr {double($split_at_sense) / $wordline_to_sense}]
+        [series $bitline discharge_split_mv] $split_time]
+    set rate [expr {double($split_at_sense) / $split_time}]
 
     set offset [figure $nominal threshold_none_mv]
     set sensitivity [expr {double([figure $nominal threshold_bounce_mv] - $offset) / $model::bounce_mv}]
@@ -690,6 +631,7 @@ proc model::parameters {phases bitline decision nominal samples corner source} {
     append text "# the threshold with no mismatch, the preamplifier output difference at sense enable, the\n"
     append text "# time from sense enable to the StrongARM output and on to the latch output, inputs rising.\n"
     append text [format "wordline_to_sense_ns %.5f\n" $wordline_to_sense]
+    append text [format "wordline_width_ns %.5f\n" $wordline_width]
     append text [format "sense_width_ns %.5f\n" $sense_width]
     append text [format "discharge_mv_per_ns %.4f\n" $rate]
     append text [format "gain_at_sense %.4f\n" $gain]
@@ -704,7 +646,8 @@ proc model::parameters {phases bitline decision nominal samples corner source} {
         }
     }
     return [dict create text $text split_at_sense $split_at_sense rate $rate gain $gain \
-        wordline_to_sense $wordline_to_sense sense_width $sense_width offset $offset \
+        wordline_to_sense $wordline_to_sense wordline_width $wordline_width \
+        sense_width $sense_width offset $offset \
         offset_sigma $offset_sigma sensitivity $sensitivity sensitivity_sigma $sensitivity_sigma]
 }
 
@@ -742,19 +685,20 @@ proc model::main {} {
     set nets [core_nets $netlist]
 
     # DECKS
+    # The threshold and decision decks are written once the column's read has
+    # given their timing, the decision deck once the threshold is in.
     write [file join $directory read.sp] [read_deck $header $netlist]
-    write [file join $directory phases.sp] [phases_deck $header $netlist]
+    write [file join $directory phases.sp] [phases::column_deck $header $netlist]
     write [file join $directory bitline.sp] [bitline_deck $header $netlist]
-    write [file join $directory threshold.sp] [threshold_deck $header $netlist $nets]
-    set runs {threshold read phases bitline}
+    set thresholds {threshold}
     foreach seed $samples {
-        set sample_header [file join $directory header_seed$seed.spice]
-        mismatch_header $header $seed $sample_header
-        write [file join $directory threshold_seed$seed.sp] [threshold_deck $sample_header $netlist $nets]
-        lappend runs threshold_seed$seed
+        mismatch_header $header $seed [file join $directory header_seed$seed.spice]
+        lappend thresholds threshold_seed$seed
     }
-    set decision [list model::write_decision $directory $header $netlist $nets]
-    simulate $directory $runs [dict create threshold [list decision $decision]]
+    set follows [dict create \
+        phases [list $thresholds [list model::write_thresholds $directory $header $netlist $nets]] \
+        threshold [list decision [list model::write_decision $directory $header $netlist $nets]]]
+    simulate $directory {phases read bitline} $follows
 
     # PARAMETERS
     set sample_figures {}
@@ -763,7 +707,7 @@ proc model::main {} {
     }
     set view [expr {[dict get $nets latl] eq "xdut.xsa_latl" ? "extracted" : "schematic"}]
     set source "Generated by benches/model.tcl at $corner from block runs with the $view sense core."
-    set model [parameters [log_figures $directory phases] [log_figures $directory bitline] \
+    set model [parameters [phase_figures [phase_edges $directory]] [log_figures $directory bitline] \
         [log_figures $directory decision] [log_figures $directory threshold] $sample_figures $corner $source]
     set parameter_file [file join $directory read_path.params]
     write $parameter_file [dict get $model text]
@@ -788,13 +732,15 @@ proc model::main {} {
 
     # FIGURES
     puts "Sense core: $view."
-    puts "Parameters from block runs at $corner: wordline_to_sense_ns and sense_width_ns from phases.sp,"
+    puts "Parameters from block runs at $corner: wordline_to_sense_ns, wordline_width_ns and sense_width_ns from phases.sp,"
+    puts "the column's read, which also clocks the threshold and decision decks;"
     puts "discharge_mv_per_ns from bitline.sp, the decision table and gain_at_sense from decision.sp,"
     puts "offset_mean_mv and bounce_sensitivity_mean from threshold.sp (no mismatch), and both sigmas"
     puts "from [llength $samples] mismatch samples in threshold_seed*.sp (seeds [join $samples {, }])."
     puts "The sigmas come from [llength $samples] samples, fewer than the 30 of the offset sigma row."
     puts "The transistor read time is from read.sp, the read deck of the read bench."
     puts [format "wordline_to_sense_ns = %.4f" [dict get $model wordline_to_sense]]
+    puts [format "wordline_width_ns = %.4f" [dict get $model wordline_width]]
     puts [format "sense_width_ns = %.4f" [dict get $model sense_width]]
     puts [format "discharge_mv_per_ns = %.3f" [dict get $model rate]]
     puts [format "gain_at_sense = %.3f" [dict get $model gain]]

@@ -1,35 +1,29 @@
 Sense core input-referred offset by bisection of the bitline split
 
-.param split=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
+.param split=0 bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* PHASE DRIVERS
-* Auto-zero is closed from the operating point, standing in for the previous e5.
-vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
-vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vpre pre_in 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
-xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
-xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
-xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
-xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
-
 * BITLINES
-* A positive split leaves bl above blb, so the falling side carries the split.
-vbl bl_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
-vblb blb_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+* The split is set through 1 kohm from the wordline's 50% time in the column
+* until the precharge turns on. A positive split leaves bl above blb, so the
+* falling side carries the split. Auto-zero is closed from the operating
+* point, standing in for the previous e5.
+vbl bl_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,-split)}
++ {t_precharge_on} {vdd-max(0,-split)} {t_precharge_on+bl_edge} {vdd})
+vblb blb_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,split)}
++ {t_precharge_on} {vdd-max(0,split)} {t_precharge_on+bl_edge} {vdd})
 rbl bl_src bl 1k
 rblb blb_src blb 1k
-xload bl blb vdd vss cell_load
-xprech bl blb pre_n vdd precharge
+.include benches/bitline.inc
 
 * SENSE CORE AND LATCH
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
 xlatch s_n r_n q q_n vdd vss sr_latch
+cs_n s_n vss 2f
+cr_n r_n vss 2f
 
 * The latch starts on a 0 from the previous read. Its state loads s_n and r_n unequally,
 * so it is fixed for the figure to repeat.
@@ -40,8 +34,10 @@ set num_threads=1
 save vdd v(sae) v(s_n) v(r_n) v(xdut.xsa.latl) v(xdut.xsa.latr)
 
 * DECISION AT BOTH ENDS
+* ngspice steps no longer than the print step, and 50 ps gives the thresholds of
+* 10 ps steps within 0.01 mV in about a third of the time.
 * The sense core reads 1 when its latch node latl is above latr 0.1 ns before sense enable
-* falls at e5. Near the threshold the buffered outputs have not moved by then, so the sign is
+* falls after e5. Near the threshold the buffered outputs have not moved by then, so the sign is
 * read on the latch. A read of 1 must need a positive split, so the window must bracket the
 * threshold. Each read is preset to zero, the value that a failed simulation leaves behind.
 let low = -25e-3
@@ -49,9 +45,9 @@ let high = 25e-3
 let read = 0
 alterparam split = $&low
 reset
-tran 10p 10.2n
+tran 50p $&t_sense_end
 let last = length(v(s_n)) - 1
-if time[last] gt 10.19n
+if time[last] gt t_sense_end - 1p
   let half = v(vdd)[0] / 2
   meas tran sae_fall when v(sae)=$&half fall=1
   let deadline = sae_fall - 100p
@@ -64,9 +60,9 @@ let read_low = read
 let read = 0
 alterparam split = $&high
 reset
-tran 10p 10.2n
+tran 50p $&t_sense_end
 let last = length(v(s_n)) - 1
-if time[last] gt 10.19n
+if time[last] gt t_sense_end - 1p
   let half = v(vdd)[0] / 2
   meas tran sae_fall when v(sae)=$&half fall=1
   let deadline = sae_fall - 100p
@@ -92,9 +88,9 @@ while step lt 12
   let read = 0
   alterparam split = $&middle
   reset
-  tran 10p 10.2n
+  tran 50p $&t_sense_end
   let last = length(v(s_n)) - 1
-  if time[last] gt 10.19n
+  if time[last] gt t_sense_end - 1p
     let half = v(vdd)[0] / 2
     meas tran sae_fall when v(sae)=$&half fall=1
     let deadline = sae_fall - 100p

@@ -1,35 +1,27 @@
 Sense core reading a 30 mV bitline split set through 1 kohm, both polarities
 
-.param split=30m latch_q=0
-.param t_e2=6.25n t_e3=7.5n t_e4=8.75n t_e5=10n edge=100p bl_edge=200p
+.param split=30m latch_q=0 bl_edge=200p
 
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* PHASE DRIVERS
-* Auto-zero is closed from the operating point, standing in for the previous e5.
-vaz az_in 0 pwl(0 0 {t_e2} 0 {t_e2+edge} {vdd})
-vazn az_n_in 0 pwl(0 {vdd} {t_e2} {vdd} {t_e2+edge} 0)
-vpre pre_in 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+edge} 0)
-vsae sae_in 0 pwl(0 {vdd} {t_e4} {vdd} {t_e4+edge} 0 {t_e5} 0 {t_e5+edge} {vdd})
-xdrv_az az_in vss vss vdd vdd az sky130_fd_sc_hd__inv_2
-xdrv_azn az_n_in vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2
-xdrv_pre pre_in vss vss vdd vdd pre_n sky130_fd_sc_hd__inv_2
-xdrv_sae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__inv_2
-
 * BITLINES
-* The wordline stays low, so the bench sources set the split and no cell is read.
-vbl bl_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,-split)})
-vblb blb_src 0 pwl(0 {vdd} {t_e3} {vdd} {t_e3+bl_edge} {vdd-max(0,split)})
+* The wordline stays low, so the bench sources set the split, from the
+* wordline's 50% time in the column until the precharge turns on.
+vbl bl_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,-split)}
++ {t_precharge_on} {vdd-max(0,-split)} {t_precharge_on+bl_edge} {vdd})
+vblb blb_src 0 pwl(0 {vdd} {t_wordline} {vdd} {t_wordline+bl_edge} {vdd-max(0,split)}
++ {t_precharge_on} {vdd-max(0,split)} {t_precharge_on+bl_edge} {vdd})
 rbl bl_src bl 1k
 rblb blb_src blb 1k
-xload bl blb vdd vss cell_load
-xprech bl blb pre_n vdd precharge
+.include benches/bitline.inc
 
 * SENSE CORE AND LATCH
 xdut bl blb az az_n sae s_n r_n vdd vss sense_core
 xlatch s_n r_n q q_n vdd vss sr_latch
+cs_n s_n vss 2f
+cr_n r_n vss 2f
 
 * Each read starts from the opposite data, so the latch must flip.
 .ic v(q)={latch_q*vdd} v(q_n)={(1-latch_q)*vdd}

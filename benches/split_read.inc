@@ -3,9 +3,9 @@ set num_threads=1
 save vdd v(sae) v(s_n) v(r_n) v(q)
 
 * A read counts when the StrongARM outputs are more than half a supply apart the right way
-* 0.1 ns before sense enable falls at e5, and the latch has flipped past half supply by e6,
-* well before data_out is loaded at e0. The deadline follows sense enable itself, whose
-* driver delays both of its edges alike, as the sequencer's does in the column.
+* 0.1 ns before sense enable falls, and the latch has flipped past half supply by the end of
+* the run at t_sense_end, after sense enable has fallen and well before data_out is loaded
+* at e0. The deadline is taken from sense enable itself.
 
 * READ OF 1
 * Each check is preset to the failing value, which is what a failed measure leaves behind.
@@ -14,12 +14,13 @@ let delay_one = 0
 alterparam split = 30m
 alterparam latch_q = 0
 reset
-tran 5p 11.25n
+tran 5p $&t_sense_end
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran sae_fall when v(sae)=$&half fall=1
 let deadline = sae_fall - 100p
-meas tran q_end find v(q) at=11.2n
+let q_time = t_sense_end - 10p
+meas tran q_end find v(q) at=$&q_time
 meas tran s_end find v(s_n) at=$&deadline
 meas tran r_end find v(r_n) at=$&deadline
 let ok_one = (q_end gt half) and (r_end - s_end gt half)
@@ -36,12 +37,13 @@ let delay_zero = 0
 alterparam split = -30m
 alterparam latch_q = 1
 reset
-tran 5p 11.25n
+tran 5p $&t_sense_end
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran sae_fall when v(sae)=$&half fall=1
 let deadline = sae_fall - 100p
-meas tran q_end find v(q) at=11.2n
+let q_time = t_sense_end - 10p
+meas tran q_end find v(q) at=$&q_time
 meas tran s_end find v(s_n) at=$&deadline
 meas tran r_end find v(r_n) at=$&deadline
 let ok_zero = (q_end lt half) and (s_end - r_end gt half)

@@ -47,7 +47,7 @@ def bounced_read(data_file, path, run):
         panel.legend(ncol=len(traces), fontsize=7, loc="best")
         panel.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[-1].set_xlim(5.5, 11.25)
+    axes[-1].set_xlim(8.0, time_ns[-1])
     axes[0].set_title("30 mV read, both rails bounced by 100 mV at sense enable", fontsize=10)
     save(figure, path, run)
 
@@ -55,7 +55,7 @@ def bounced_read(data_file, path, run):
 # OFFSET HISTOGRAM
 def offset_histogram(bench_folder, point, path, run):
     samples = []
-    for log in glob.glob(os.path.join(bench_folder, "*_sample_*", "run.log")):
+    for log in glob.glob(os.path.join(bench_folder, "*_sample_*", "command.log")):
         with open(log) as handle:
             found = re.findall(r"^offset_mv = (\S+)$", handle.read(), re.MULTILINE)
         if len(found) != 1:

@@ -19,9 +19,10 @@ module read_once;
   read_path path (.*);
 
   // EACH READ
-  // The access follows the sequencer: auto-zero opens, the wordline rises, sense
-  // enable follows it by the measured interval and stays high for the measured
-  // width, and the wordline falls as sense enable rises. The latch output is
+  // The access follows the sequencer: auto-zero opens, the wordline rises and
+  // stays high for its measured width, and sense enable follows the wordline by
+  // the measured interval and stays high for its measured width. At the slow
+  // corners the wordline falls before sense enable rises. The latch output is
   // awaited for 5 ns from the wordline.
   task automatic read(input logic value, input int index);
     cell_value = value;
@@ -31,8 +32,10 @@ module read_once;
     latched_ns = -1.0;
     fork
       begin
+        #(wordline_width_ns) wordline = 1'b0;
+      end
+      begin
         #(wordline_to_sense_ns) sae = 1'b1;
-        wordline = 1'b0;
         #(sense_width_ns) sae = 1'b0;
       end
       begin

@@ -7,6 +7,7 @@ package read_path_pkg;
   // of its decision (1 or 0). The measured preamplifier output of a decision
   // line is read and left aside, because gain_at_sense already carries it.
   real wordline_to_sense_ns;      // wordline at 50% to sense enable at 50%
+  real wordline_width_ns;         // read wordline high, 50% to 50%
   real sense_width_ns;            // sense enable high, 50% to 50%
   real discharge_mv_per_ns;       // bitline split rate while the wordline is high
   real gain_at_sense;             // bitline to preamplifier output at sense enable, small signal
@@ -219,6 +220,9 @@ package read_path_pkg;
       end else if (name == "bounce_sensitivity_sigma") begin
         bounce_sensitivity_sigma = number;
         seen |= 128;
+      end else if (name == "wordline_width_ns") begin
+        wordline_width_ns = number;
+        seen |= 256;
       end else begin
         $display("read_path: unknown parameter %s in %s", name, file);
         $fclose(fd);
@@ -228,15 +232,16 @@ package read_path_pkg;
     $fclose(fd);
 
     // CHECKS
-    if (seen != 255) begin
-      $display("read_path: %s lacks a parameter (found mask %0d of 255)", file, seen);
+    if (seen != 511) begin
+      $display("read_path: %s lacks a parameter (found mask %0d of 511)", file, seen);
       return 1;
     end
     if (table_rows[0] < 2 || table_rows[1] < 2) begin
       $display("read_path: %s needs at least two decision lines for each value", file);
       return 1;
     end
-    if (!(wordline_to_sense_ns > 0) || !(sense_width_ns > 0) || !(discharge_mv_per_ns > 0)
+    if (!(wordline_to_sense_ns > 0) || !(wordline_width_ns > 0) || !(sense_width_ns > 0)
+        || !(discharge_mv_per_ns > 0)
         || !(offset_sigma_mv >= 0) || !(bounce_sensitivity_sigma >= 0)) begin
       $display("read_path: %s holds a timing, rate or sigma that is not positive", file);
       return 1;

@@ -131,6 +131,25 @@ test model-parameters-rate {split at the wordline-to-sense time over that time} 
     dict get [known_parameters] rate
 } -match close -result [expr {(280 + 140 * 0.06043 / 0.5) / 1.06043}]
 
+test model-parameters-early-wordline {a wordline that falls before sense enable sets the rate's time} -body {
+    set model [model::parameters [case_figures model_phases_early_wordline.log] \
+        [case_figures model_bitline.log] [case_figures model_decision.log] \
+        [case_figures model_threshold.log] \
+        [list [case_figures model_threshold_a.log] [case_figures model_threshold_b.log]] tt test]
+    list [dict get $model rate] [regexp -line {^wordline_width_ns 0.50000$} [dict get $model text]]
+} -result {200.0 1}
+
+test model-phase-figures {wordline to sense enable and both widths at half supply} -body {
+    set edges [dict create "wl0 rise" [lrepeat 11 0] "wl0 fall" [lrepeat 11 0] \
+        "sae rise" [lrepeat 11 0] "sae fall" [lrepeat 11 0]]
+    foreach {name time} {"wl0 rise" 5.0 "wl0 fall" 6.25 "sae rise" 6.5 "sae fall" 7.75} {
+        dict set edges $name [lreplace [dict get $edges $name] 5 5 $time]
+    }
+    set figures [model::phase_figures $edges]
+    list [model::figure $figures wordline_to_sense_ns] [model::figure $figures wordline_width_ns] \
+        [model::figure $figures sense_width_ns]
+} -result {1.5 1.25 1.25}
+
 test model-parameters-offset {nominal threshold as the mean, sigma from the samples} -body {
     set model [known_parameters]
     list [dict get $model offset] [format %.5f [dict get $model offset_sigma]]
@@ -199,6 +218,11 @@ test model-icarus-read-times {wordline to sense enable, StrongARM and latch add 
     list [model::figure $figures model_read_one_ns] [model::figure $figures model_read_zero_ns] \
         [model::figure $figures model_split_one_mv]
 } -result {1.70000 1.67000 300.0000}
+
+test model-icarus-early-wordline {a wordline that falls before sense enable stops the split} -body {
+    set figures [model::figures [model::icarus $scratch read_once [list +read_path=[case model_early_wordline.params]]]]
+    model::figure $figures model_split_one_mv
+} -result 150.0000
 
 test model-icarus-sequence {unknown at start, a read, a write, a hold, a short sense and an empty read} -body {
     set sources [list [file join $root model read_path_pkg.sv] [file join $root model read_path.sv] \
