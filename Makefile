@@ -164,8 +164,8 @@ plots: all
 	printf '%s\n' 'include = "signoff/cansense.toml"' '' '[[bench]]' 'name = "bounced_read"' \
 	  'command = "tclsh benches/timed.tcl benches/bounced_read.sp"' \
 	  'cell = ["sense_core", "sram_cell", "cell_load", "precharge", "write_driver", "sr_latch",' \
-	  '  "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",' \
-	  '  "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__o21bai_1"]' > $(PLOTS)/plots.toml
+	  '  "sky130_fd_sc_hd__and2_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3b_1",' \
+	  '  "sky130_fd_sc_hd__o21bai_2"]' > $(PLOTS)/plots.toml
 	signoff sim $(PLOTS)/plots.toml bounced_read --corner ss --out $(PLOTS)/bounced_read
 	signoff sim signoff/cansense.toml offset $(OFFSET_POINT) --out $(PLOTS)/offset || true
 	$(PLOT_PYTHON) doc/plots.py bounced-read $(PLOTS)/bounced_read/spec/bounced_read/ss/bounced_read.txt \

@@ -9,8 +9,10 @@ namespace eval phases {
     variable column_edges {
         window          xcol.xseq.window          rise 3
         window          xcol.xseq.window          fall 5
-        window_next     xcol.xseq.window_next     rise 2
-        window_next     xcol.xseq.window_next     fall 4
+        window_delay1   xcol.xseq.window_delay1   rise 3
+        window_delay1   xcol.xseq.window_delay1   fall 5
+        window_delay2   xcol.xseq.window_delay2   fall 3
+        window_delay2   xcol.xseq.window_delay2   rise 5
         window_delay3   xcol.xseq.window_delay3   rise 3
         window_delay3   xcol.xseq.window_delay3   fall 5
         groups_off_late xcol.xseq.groups_off_late fall 3
@@ -18,9 +20,9 @@ namespace eval phases {
         sense_count     xcol.xseq.sense_count     rise 4
         pre_n           xcol.pre_n                rise 3
         pre_n           xcol.pre_n                fall 5
-        az              xcol.az                   fall 2
+        az              xcol.az                   fall 3
         az              xcol.az                   rise 5
-        az_n            xcol.az_n                 rise 2
+        az_n            xcol.az_n                 rise 3
         az_n            xcol.az_n                 fall 5
         sae             xcol.sae                  rise 4
         sae             xcol.sae                  fall 5
@@ -32,9 +34,9 @@ namespace eval phases {
     variable drive_edges {
         pre_n pre_n rise 3
         pre_n pre_n fall 5
-        az    az    fall 2
+        az    az    fall 3
         az    az    rise 5
-        az_n  az_n  rise 2
+        az_n  az_n  rise 3
         az_n  az_n  fall 5
         sae   sae   rise 4
         sae   sae   fall 5

@@ -9,7 +9,8 @@ namespace eval timed {
     # them into pre_n, az, az_n and sae.
     variable inputs {
         window          0 {rise fall}
-        window_next     0 {rise fall}
+        window_delay1   0 {rise fall}
+        window_delay2   1 {fall rise}
         window_delay3   0 {rise fall}
         groups_off_late 1 {fall rise}
         sense_count     0 {rise}
@@ -222,10 +223,10 @@ proc timed::drivers {edges} {
     set text "* PHASE DRIVERS\n"
     append text "* The sequencer's own output gates and the column's loads on each phase line.\n"
     append text "* Their inputs follow the column's waveforms at this corner (phase timing table).\n"
-    append text "xprecharge_gate window groups_off_late vss vss vdd vdd pre_n sky130_fd_sc_hd__nand2b_1\n"
-    append text "xautozero_gate window_delay3 window_next vss vss vss vdd vdd az sky130_fd_sc_hd__o21bai_1\n"
-    append text "xautozero_inverter az vss vss vdd vdd az_n sky130_fd_sc_hd__inv_1\n"
-    append text "xsense_gate window_delay3 sense_count vss vss vdd vdd sae sky130_fd_sc_hd__and2_2\n"
+    append text "xprecharge_gate window window_delay2 groups_off_late vss vss vdd vdd pre_n sky130_fd_sc_hd__nand3b_1\n"
+    append text "xautozero_gate window_delay3 window vss vss vss vdd vdd az sky130_fd_sc_hd__o21bai_2\n"
+    append text "xautozero_inverter az vss vss vdd vdd az_n sky130_fd_sc_hd__inv_2\n"
+    append text "xsense_gate window_delay1 sense_count vss vss vdd vdd sae sky130_fd_sc_hd__and2_2\n"
     append text [column_loads {pre_n az az_n sae}]\n
     foreach {name start edges_of_signal} $inputs {
         append text [source_line $name $start $edges_of_signal $edges]\n

@@ -92,29 +92,44 @@ module sequencer (
   // The phase lines come from kit gates placed here, because synthesis once folded
   // the e3 edges into a deep shared decoder that put the wordline after sense
   // enable at the slow corner. az_n follows az by one stage, so the dummy switch
-  // takes its charge after the switch has opened. Sense enable ends at e5, so the
-  // StrongARM reset kick falls at the start of the auto-zero window.
+  // takes its charge after the switch has opened.
   //
-  // Sense enable rises with count[1], through a register, and falls with the
-  // window, through the faster latch, so at ss the pulse lost up to 0.57 ns of
-  // its 1.25 ns slot and the StrongARM could not decide within it. The window
-  // therefore reaches sense enable and the closing of auto-zero through four
-  // inverters, and count[1] reaches sense enable through its own inverter and
-  // one more, which also leaves the slow wordline of ss, -40 C time to split
-  // the bitlines. The reset kick still lands before auto-zero closes. and2_2
-  // drives sense enable, the StrongARM's clock inverter and its wire: with
-  // and2_1 the pulse shrank further.
+  // Auto-zero opens with the window at e3, with the precharge, and closes after
+  // sense enable has fallen. The offset referred to the bitlines is the
+  // StrongARM's own offset over the preamplifier's gain at sense enable, which
+  // grows with the time that the split has had, and at ss, -40 C the wordline
+  // reaches half supply 2.3 ns after e3. Both paths into sense enable therefore
+  // pass a clkdlybuf4s50_1 and a shorter delay cell, which move the whole pulse
+  // later, so sense enable rises about 1.5 ns after the wordline at every
+  // corner. dlygate4sd3_1 is no use here: by the kit's models it is faster at
+  // ss, -40 C than at tt.
+  //
+  // Sense enable falls two inverters behind the delayed window, the precharge
+  // starts one inverter later and auto-zero closes after one more, so the
+  // StrongARM's reset kick lands before auto-zero closes. Opening auto-zero at
+  // e3 rather than e2 keeps its settling window as long as before. The gate of
+  // az has double drive because az_n must settle before the next e0 at the
+  // slow Liberty. and2_2 drives sense enable, the StrongARM's clock inverter
+  // and its wire: with and2_1 the pulse shrank.
+  logic       window_slow;
+  logic       window_late;
   logic [3:0] window_delay;
+  logic       count_high;
+  logic       count_late;
   logic       sense_count;
 
-  sky130_fd_sc_hd__inv_1    sense_window_inverter_0 (.A(window), .Y(window_delay[0]));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sense_window_delay_0 (.A(window), .X(window_slow));
+  sky130_fd_sc_hd__dlygate4sd1_1 sense_window_delay_1 (.A(window_slow), .X(window_late));
+  sky130_fd_sc_hd__inv_1    sense_window_inverter_0 (.A(window_late), .Y(window_delay[0]));
   sky130_fd_sc_hd__inv_1    sense_window_inverter_1 (.A(window_delay[0]), .Y(window_delay[1]));
   sky130_fd_sc_hd__inv_1    sense_window_inverter_2 (.A(window_delay[1]), .Y(window_delay[2]));
   sky130_fd_sc_hd__inv_1    sense_window_inverter_3 (.A(window_delay[2]), .Y(window_delay[3]));
-  sky130_fd_sc_hd__inv_1    sense_count_inverter (.A(count1_n), .Y(sense_count));
-  sky130_fd_sc_hd__and2_2   sense_gate (.A(window_delay[3]), .B(sense_count), .X(sae));
-  sky130_fd_sc_hd__o21bai_1 autozero_gate (.A1(window_delay[3]), .A2(window_next), .B1_N(write_held), .Y(az));
-  sky130_fd_sc_hd__inv_1    autozero_inverter (.A(az), .Y(az_n));
+  sky130_fd_sc_hd__inv_1    sense_count_inverter (.A(count1_n), .Y(count_high));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sense_count_delay_0 (.A(count_high), .X(count_late));
+  sky130_fd_sc_hd__dlymetal6s2s_1 sense_count_delay_1 (.A(count_late), .X(sense_count));
+  sky130_fd_sc_hd__and2_2   sense_gate (.A(window_delay[1]), .B(sense_count), .X(sae));
+  sky130_fd_sc_hd__o21bai_2 autozero_gate (.A1(window_delay[3]), .A2(window), .B1_N(write_held), .Y(az));
+  sky130_fd_sc_hd__inv_2    autozero_inverter (.A(az), .Y(az_n));
 
   assign wen = window & write_held;
 
@@ -148,19 +163,20 @@ module sequencer (
   end
 
   // PRECHARGE INTERLOCK
-  // pre_n is high from e3 to e5, and after e5 it falls only once every group
-  // enable is low and a delay cell has passed. A write's wordline falls one gate
-  // after its group enable; pre_n falls after a slow four-input NOR, the delay
-  // cell and its own gate, so the precharge never turns on under an open
-  // wordline. At e3 the window raises pre_n two stages after its own rise,
-  // before any group enable can rise.
+  // pre_n is high from e3 to e5, and after e5 it falls only once sense enable has
+  // ended, every group enable is low and a delay cell has passed. A write's
+  // wordline falls one gate after its group enable; pre_n falls after a slow
+  // four-input NOR, the delay cell and its own gate, so the precharge never
+  // turns on under an open wordline. At e3 the window raises pre_n two stages
+  // after its own rise, before any group enable can rise.
   logic groups_off;
   logic groups_off_late;
 
   sky130_fd_sc_hd__nor4_1 groups_off_gate (
     .A(group_enable[0]), .B(group_enable[1]), .C(group_enable[2]), .D(group_enable[3]), .Y(groups_off));
   sky130_fd_sc_hd__dlygate4sd1_1 groups_off_delay (.A(groups_off), .X(groups_off_late));
-  sky130_fd_sc_hd__nand2b_1 precharge_gate (.A_N(window), .B(groups_off_late), .Y(pre_n));
+  sky130_fd_sc_hd__nand3b_1 precharge_gate (
+    .A_N(window), .B(window_delay[2]), .C(groups_off_late), .Y(pre_n));
 
   // OUTPUT REGISTER
   // Clocked at e0 by the rise of count1_n, so it loads once an access and not

@@ -11,7 +11,8 @@ set ports {clk rst_n row3 row2 row1 row0 write_en data_in sa_q pre_n az az_n
 # to the once-an-access logic.
 set groups {
   core     {clock run_clock run count0 count1 count1_n window_next window}
-  phase    {pre_n sae az az_n wen groups_off groups_off_late window_delay* sense_count}
+  phase    {pre_n sae az az_n wen groups_off groups_off_late window_slow window_late window_delay*
+            count_high count_late sense_count}
   wordline {wordline_enable_n group_enable* wl*}
 }
 

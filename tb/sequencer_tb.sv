@@ -183,7 +183,7 @@ module sequencer_tb;
     write = access_write[access];
     data  = (old_data && access > 0) ? access_data[access - 1] : access_data[access];
     phases.pre_n    = slot == 3 || slot == 4;
-    phases.az       = write || !(slot >= 2 && slot <= 4);
+    phases.az       = write || !(slot == 3 || slot == 4);
     phases.az_n     = ~phases.az;
     phases.wl       = (slot == 3 || (write && slot == 4)) ? 16'b1 << access_row[access] : 16'b0;
     phases.wen      = write && (slot == 3 || slot == 4);

@@ -117,9 +117,9 @@ test timed-latest-second {the last crossing of the second edge is the latest} -b
 proc read_edges {} {
     set edges {}
     foreach {name start} {
-        "window rise" 4.0 "window fall" 6.5 "window_next rise" 3.0 "window_next fall" 5.5
-        "window_delay3 rise" 5.2 "window_delay3 fall" 7.7
-        "groups_off_late fall" 5.5 "groups_off_late rise" 7.0
+        "window rise" 4.0 "window fall" 6.5 "window_delay1 rise" 5.0 "window_delay1 fall" 7.5
+        "window_delay2 fall" 5.1 "window_delay2 rise" 7.6 "window_delay3 rise" 5.2
+        "window_delay3 fall" 7.7 "groups_off_late fall" 5.5 "groups_off_late rise" 7.0
         "sense_count rise" 6.0 "pre_n rise" 4.2 "pre_n fall" 7.8 "az rise" 8.0
         "sae rise" 6.2 "sae fall" 7.6 "wl0 rise" 4.6
     } {
@@ -137,7 +137,7 @@ test timed-drivers-times {read times at half supply after the bench's e0, the en
 
 test timed-drivers-gates {the sequencer's output gates on their inputs} -body {
     set text [timed::drivers [read_edges]]
-    list [regexp -line {^xsense_gate window_delay3 sense_count vss vss vdd vdd sae sky130_fd_sc_hd__and2_2$} $text] \
+    list [regexp -line {^xsense_gate window_delay1 sense_count vss vss vdd vdd sae sky130_fd_sc_hd__and2_2$} $text] \
         [regexp -line {^vsense_count sense_count vss pwl\(} $text] \
         [regexp -line {^cwire_sae sae vss [0-9.]+f$} $text] [regexp -line {^csae sae vss 10f$} $text]
 } -result {1 1 1 1}
