@@ -66,9 +66,11 @@ Ports
      - 400 MHz clock. The rising edge that starts an access is e0
    * - rst_n
      - in
-     - reset, low active, asserted asynchronously. Released 0.3 ns to
-       0.9 ns after a falling edge of clk. The next rising edge is e0 of the first
-       access
+     - reset, low active. Asserted asynchronously for the registers. The
+       wordlines, write enable and sense enable are cleared in the first low
+       phase of clk with rst_n low, so clk must fall at least once while
+       rst_n is low. Released 0.3 ns to 0.9 ns after a falling edge of clk.
+       The next rising edge is e0 of the first access
    * - row[3:0]
      - in
      - row of the access, changed after e0 and valid before e2
@@ -134,6 +136,15 @@ lags e3 by 2.21 ns, the split lasts 0.53 ns and the pulse is 1.29 ns wide
 
 Specification rows
 ------------------
+
+The offset, bounce and 30 mV rows are measured on the sense core as the
+column clocks it. The sequencer's own output gates drive ``az``, ``az_n``,
+``pre_n`` and ``sae`` with their inputs replaying the column's read at each
+corner and supply (the phase timing table, which the phases bench checks
+against the column), and the split is set through 1 kohm on each bitline
+from the wordline's 50% time in the column until the precharge turns on.
+The bounce steps both rails with its 200 ps edge centred on sense enable's
+50% time.
 
 .. list-table::
    :header-rows: 1

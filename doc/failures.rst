@@ -519,3 +519,17 @@ the router had not reported. The core utilisation is now 29% in place of
 30%, which moves the pins: no router, antenna or KLayout error (flow bench
 run). The wire loads were written again from that layout, and the read
 split at ss is then 106.4 mV (read bench at ss).
+
+Reset with the clock held high
+------------------------------
+
+The registers reset asynchronously, but the window latch that gates the
+wordlines, write enable and sense enable has no reset. It is cleared only
+when it passes the low ``window_next`` of the reset counter, in a low phase
+of clk. With clk held high through reset, a wordline and write enable that
+come up high from power-on stay high until clk first falls, and
+``data_in`` can then be written into the addressed row during reset. The
+ports table said that ``rst_n`` is asserted asynchronously, which holds for
+the registers alone. The circuit is unchanged, and the ports table now asks
+for at least one falling edge of clk while ``rst_n`` is low.
+

@@ -61,7 +61,9 @@ module sequencer (
   // Open while clock is low, so window follows count 01 from e3 to e5. count moves
   // only while clock is high, and a late input only delays an edge. A latch clocks
   // fewer devices than a register. It needs no reset: while run is low count is
-  // 00, so the latch passes a low window_next at each low phase of the clock.
+  // 00, so the latch passes a low window_next in each low phase of the clock, and
+  // the wordlines, write enable and sense enable are cleared only once clk has
+  // fallen with rst_n low.
   logic window_next;  // e2 to e4
   logic window;       // e3 to e5
 

@@ -118,7 +118,7 @@ each row, and the corners note holds the crossings of supply and temperature.
 | port | direction | function |
 |---|---|---|
 | clk | in | 400 MHz clock, one access every four cycles |
-| rst_n | in | reset, low active, asserted asynchronously and released 0.3 ns to 0.9 ns after a falling edge of clk. The next rising edge is e0 of the first access |
+| rst_n | in | reset, low active. Asserted asynchronously for the registers. The wordlines, write enable and sense enable are cleared in the first low phase of clk with rst_n low, so clk must fall at least once while rst_n is low. Released 0.3 ns to 0.9 ns after a falling edge of clk. The next rising edge is e0 of the first access |
 | row[3:0] | in | row of the access, valid before e2 |
 | write_en | in | high for a write, valid before e2 |
 | data_in | in | bit to write, valid before e2 |
