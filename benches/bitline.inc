@@ -1,26 +1,17 @@
 * BITLINE PAIR
-* The column's own bitlines: the 16 cells with their wordlines low, holding the
-* checkerboard, the other 112 cells as their load, the precharge and the write
-* driver, idle as in every read.
-xcell0 bl blb vss vdd vss sram_cell
-xcell1 bl blb vss vdd vss sram_cell
-xcell2 bl blb vss vdd vss sram_cell
-xcell3 bl blb vss vdd vss sram_cell
-xcell4 bl blb vss vdd vss sram_cell
-xcell5 bl blb vss vdd vss sram_cell
-xcell6 bl blb vss vdd vss sram_cell
-xcell7 bl blb vss vdd vss sram_cell
-xcell8 bl blb vss vdd vss sram_cell
-xcell9 bl blb vss vdd vss sram_cell
-xcell10 bl blb vss vdd vss sram_cell
-xcell11 bl blb vss vdd vss sram_cell
-xcell12 bl blb vss vdd vss sram_cell
-xcell13 bl blb vss vdd vss sram_cell
-xcell14 bl blb vss vdd vss sram_cell
-xcell15 bl blb vss vdd vss sram_cell
+* The column's own bitlines. Its 16 cells sit with their wordlines low, so the
+* bitlines see only their access devices, sized as in the cell, whose storage
+* nodes hold the checkerboard: eight cells hold a 1 and eight a 0. The other
+* 112 cells are the cell load, and the precharge and the write driver, idle
+* as in every read, sit on the bitlines as in the column.
+xcells_bl_one bl vss vdd vss sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=8 m=8
+xcells_bl_zero bl vss vss vss sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=8 m=8
+xcells_blb_one blb vss vss vss sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=8 m=8
+xcells_blb_zero blb vss vdd vss sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
++ ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=8 m=8
 xload bl blb vdd vss cell_load
 xprech bl blb pre_n vdd precharge
 xwrite bl blb vss vss vdd vss write_driver
-.ic v(xcell0.qb)=0 v(xcell1.q)=0 v(xcell2.qb)=0 v(xcell3.q)=0 v(xcell4.qb)=0 v(xcell5.q)=0
-.ic v(xcell6.qb)=0 v(xcell7.q)=0 v(xcell8.qb)=0 v(xcell9.q)=0 v(xcell10.qb)=0 v(xcell11.q)=0
-.ic v(xcell12.qb)=0 v(xcell13.q)=0 v(xcell14.qb)=0 v(xcell15.q)=0

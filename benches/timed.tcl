@@ -17,7 +17,7 @@ namespace eval timed {
     }
 
     # Where the sense core's bench sits in its own time: e0 of the read at
-    # 3.75 ns, so auto-zero opens near 6.25 ns as it always has.
+    # 3.75 ns, as in the benches' earlier timing.
     variable e0_ns 3.75
 }
 

@@ -163,7 +163,7 @@ test timed-deck-extracted {includes written out and inner names flattened} -body
     set deck "title\nsave v(xdut.xsa.latl) v(xdut.inl)\n.include benches/bitline.inc\n.end\n"
     set text [timed::deck $deck head.spice [case model_core_extracted.spice] [read_edges]]
     list [string match "title\n.include head.spice\n*" $text] [regexp {v\(xdut\.xsa_latl\) v\(xdut\.inl\)} $text] \
-        [regexp -line {^xcell15 bl blb vss vdd vss sram_cell$} $text] [regexp {\.include benches} $text]
+        [regexp -line {^xload bl blb vdd vss cell_load$} $text] [regexp {\.include benches} $text]
 } -result {1 1 1 0}
 
 test timed-deck-schematic {inner names kept for a core of subcircuits} -body {
