@@ -5,7 +5,8 @@ namespace eval timed {
     # Crossings of each edge that the table holds, in % of its swing
     variable levels {5 10 20 30 40 50 60 70 80 90 95}
 
-    # Driver inputs of a read, in the column's own timing. The gates below turn
+    # Inputs of the sequencer's output gates in a read, each with its level
+    # before the read and its edges. The gates of the driver block below turn
     # them into pre_n, az, az_n and sae.
     variable inputs {
         window          0 {rise fall}
@@ -16,8 +17,7 @@ namespace eval timed {
         sense_count     0 {rise}
     }
 
-    # Where the sense core's bench sits in its own time: e0 of the read at
-    # 3.75 ns, as in the benches' earlier timing.
+    # e0 of the read in the sense core's benches
     variable e0_ns 3.75
 }
 
