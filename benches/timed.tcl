@@ -253,13 +253,22 @@ proc timed::drivers {edges} {
 
 # CORE NET NAMES
 # The extraction flattens the core, so a net that the schematic names
-# xdut.xsa.latl is xdut.xsa_latl there.
+# xdut.xsa.latl is xdut.xsa_latl there. The netlist is read a line at a time:
+# one regular expression over the whole netlist took about 10 s of CPU for
+# each deck.
 proc timed::flat_core {netlist} {
-    set text [read_file $netlist "netlist"]
-    if {![regexp -nocase {\n\.subckt\s+sense_core\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
-        error "timed: no sense_core subcircuit in $netlist"
+    set inside 0
+    set preamp 0
+    foreach line [split [read_file $netlist "netlist"] \n] {
+        if {!$inside} {
+            set inside [regexp -nocase {^\.subckt\s+sense_core\s} $line]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            return [expr {!$preamp}]
+        } elseif {[regexp -nocase {^\s*xpre\s} $line]} {
+            set preamp 1
+        }
     }
-    return [expr {![regexp -nocase -line {^\s*xpre\s} $body]}]
+    error "timed: no sense_core subcircuit in $netlist"
 }
 
 # TIMED DECK
