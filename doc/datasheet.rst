@@ -24,9 +24,8 @@ kit's own layout and each of its nets with the routed design's wire load.
 
 Every figure below names its view (model, schematic or extracted layout)
 and the run that made it. "CI" is ``signoff run signoff/cansense.toml`` as
-run by ``.ci/run`` on a clean clone on 2026-12-26. "Sim" is one ``signoff
-sim signoff/cansense.toml BENCH --corner CORNER`` run of the committed
-design.
+run by ``.ci/run`` on a clean clone on 2026-12-27; a figure from another
+run names its command.
 
 Operating conditions
 --------------------
@@ -122,17 +121,81 @@ rising edge that starts it, and each later clock edge is one more.
      - e3 of the next access
    * - auto-zero closed
      - e5
-     - e2 of the next read, held closed through writes
+     - e3 of the next read, held closed through writes
    * - data_out loaded
      - e0 after a read
      -
 
 The phase drivers are kit gates, so each phase follows its clock edge by a
-few gate delays. At tt the wordline reaches half supply 1.25 ns after e3 and
-sense enable 0.89 ns after e4, so the bitlines split for 0.90 ns before the
-StrongARM is clocked, and sense enable is 1.27 ns wide; at ss the wordline
-lags e3 by 2.21 ns, the split lasts 0.53 ns and the pulse is 1.29 ns wide
-(model bench phase runs at tt and ss, CI).
+few gate delays. Sense enable also passes two delay cells on each of its
+edges, so that it rises about 1.5 ns after the wordline at every corner:
+the preamplifier's gain at sense enable, over which the StrongARM's own
+offset is referred to the bitlines, grows with the time that the split has
+had. The precharge and the closing of auto-zero follow the fall of sense
+enable. The table gives each line at half supply in a read of row 0 in
+the whole column, from the phase timing table that ``make phase-timing``
+writes from the phases bench (``benches/phase_timing.txt``); the phases
+bench checks the table against the column in CI (Project rows).
+
+.. list-table:: Phases of a read at half supply, ns after their clock edge
+   :header-rows: 1
+
+   * - corner
+     - precharge off, after e3
+     - auto-zero open, after e3
+     - wordline on, after e3
+     - sense enable on, after e4
+     - wordline to sense enable
+     - sense enable width
+     - auto-zero closed, after e5
+   * - tt, 1.80 V, 27 C
+     - 0.93
+     - 0.88
+     - 1.28
+     - 1.50
+     - 1.47
+     - 1.30
+     - 1.73
+   * - ss, 1.62 V, -40 C
+     - 1.67
+     - 1.51
+     - 2.26
+     - 2.54
+     - 1.53
+     - 1.32
+     - 2.98
+   * - ff, 1.98 V, 125 C
+     - 0.71
+     - 0.67
+     - 0.96
+     - 1.15
+     - 1.44
+     - 1.27
+     - 1.32
+   * - sf, 1.62 V, -40 C
+     - 1.51
+     - 1.36
+     - 2.02
+     - 2.23
+     - 1.46
+     - 1.30
+     - 2.66
+   * - fs, 1.62 V, 125 C
+     - 1.02
+     - 1.01
+     - 1.47
+     - 1.84
+     - 1.62
+     - 1.31
+     - 2.05
+
+The read wordline falls at e4, so at every corner it has passed half
+supply on its way down before sense enable rises, and the split is held on
+the floating bitlines. At
+ss, 1.62 V, 125 C and at tt, 1.62 V, -40 C and 125 C, where the offset row
+also runs, sense enable follows the wordline by 1.51 ns to 1.64 ns.
+Auto-zero settles for 6.0 ns to 6.9 ns between its closing and its next
+opening, against the 6.25 ns of the start-up bench.
 
 Specification rows
 ------------------
@@ -158,14 +221,14 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - run
    * - Offset sigma after auto-zero, 30 fixed-seed samples at tt and ss, 1.62 V, -40 C and 125 C
      - 2.5 mV
-     - 1.91 mV
+     - 2.02 mV
      - ss, 1.62 V, 125 C
      - extracted core
      - CI
    * - Error from a 100 mV, 200 ps bounce of both rails at sense enable
      - 3 mV
-     - 0.23 mV
-     - fs
+     - 0.21 mV
+     - ss and fs
      - extracted core
      - CI
    * - 30 mV split through 1 kohm, wordline low, both polarities
@@ -176,13 +239,13 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - CI
    * - Wordline at 50% to valid latch output, ss, 1.62 V, -40 C and 125 C
      - 4.5 ns
-     - 1.86 ns
+     - 2.84 ns
      - ss, -40 C
      - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
    * - Supply current, alternating reads every 10 ns, tt
      - 120 uA
-     - **190.3 uA, missed and listed**
+     - **207.2 uA, missed and listed**
      - tt
      - extracted core, schematic column, extracted kit cells with routed wire loads
      - CI
@@ -194,7 +257,7 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - CI
    * - Model read time against the transistors, every corner
      - 10%
-     - 1.6%
+     - 4.0%
      - ss
      - model against extracted core
      - CI
@@ -218,7 +281,7 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - CI
    * - Start-up residue at auto-zero release, from either rail
      - 0.5 mV
-     - 0.163 mV
+     - 0.165 mV
      - ss
      - extracted core
      - CI
@@ -236,8 +299,8 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - CI
    * - Worst slack, slow Liberty at -40 C and 100 C, 5% derate
      - 0 ns or more
-     - 0.067 ns
-     - ss, 100 C, 1.60 V
+     - 0.052 ns
+     - ss, -40 C, 1.60 V
      - routed sequencer
      - CI
    * - Worst slack, fast Liberty at -40 C and 100 C, 5% derate
@@ -254,14 +317,14 @@ The bounce steps both rails with its 200 ps edge centred on sense enable's
      - CI
    * - Offset sigma (stretch)
      - 1.5 mV
-     - **1.91 mV, missed**
+     - **2.02 mV, missed**
      - ss, 1.62 V, 125 C
      - extracted core
      - CI
    * - Bounce error (stretch)
      - 1 mV
-     - 0.23 mV
-     - fs
+     - 0.21 mV
+     - ss and fs
      - extracted core
      - CI
 
@@ -304,25 +367,25 @@ Project rows
      - CI
    * - Offset with no mismatch
      - 0.5 mV
-     - **0.92 mV, listed**
-     - fs
+     - **0.76 mV, listed**
+     - ff
      - extracted core
      - CI
    * - Mean offset of the 30 samples (stretch)
      - within 0.5 mV
-     - 0.46 mV
+     - **0.98 mV, missed**
      - tt, 1.62 V, 125 C
      - extracted core
      - CI
    * - Bitline split at sense enable, whole column
      - 100 mV or more
-     - 106 mV
-     - ss
+     - 174 mV
+     - fs
      - extracted core, schematic column
      - CI
    * - Lowest bitline during a read, tt
      - 1.0 V or more
-     - 1.46 V
+     - 1.48 V
      - tt
      - schematic column
      - CI
@@ -334,7 +397,7 @@ Project rows
      - CI
    * - Highest preamplifier input, margin under vdd + 0.3 V
      - 0 V or more
-     - 0.84 V
+     - 0.83 V
      - fs
      - extracted core, schematic column
      - CI
@@ -346,7 +409,7 @@ Project rows
      - CI
    * - Bounce error, 10 fixed-seed mismatch samples at tt and ss
      - 3 mV
-     - 1.89 mV
+     - 1.38 mV
      - ss
      - extracted core
      - CI
@@ -364,7 +427,7 @@ Project rows
      - CI
    * - Cell write under mismatch, 30 samples at sf and fs, -40 C and 125 C
      - 2.5 ns
-     - 1.31 ns
+     - 1.30 ns
      - fs, 125 C
      - schematic
      - CI
@@ -376,13 +439,13 @@ Project rows
      - CI
    * - Read bump of the low cell node (stretch)
      - 100 mV
-     - 94.8 mV
+     - 93.4 mV
      - fs, -40 C
      - schematic
      - CI
    * - Write order at e5: wordline below 10% to ``pre_n`` below 90%, four writes
      - 0 ns or more
-     - 0.130 ns
+     - 0.364 ns
      - ff
      - schematic column, extracted kit cells with routed wire loads
      - CI
@@ -404,6 +467,28 @@ Project rows
      -
      - routed sequencer
      - CI
+   * - Phase timing table against the column's read, every crossing of every
+       driver input and phase line, at the five corners and the offset row's
+       four points
+     - 5 ps
+     - 0.05 ps
+     -
+     - schematic column, extracted kit cells with routed wire loads
+     - CI
+   * - Phase lines of the sense core's benches against the column's, at half
+       supply, same points
+     - 10 ps
+     - 5.35 ps
+     - ss, 1.62 V, 125 C
+     - schematic column, extracted kit cells with routed wire loads
+     - CI
+   * - Sense enable falling to auto-zero rising, both at half supply, in the
+       column's read
+     - 0 ns or more
+     - 0.151 ns
+     - ff
+     - schematic column, extracted kit cells with routed wire loads
+     - CI
 
 Read-path model
 ---------------
@@ -420,14 +505,15 @@ when sense enable falls. The SR latch follows the StrongARM and may finish
 after sense enable has fallen.
 
 The model bench takes every parameter from block simulations at the corner,
-on the extracted core: the phase timing from the sequencer's kit-cell phase
-drivers with their column loads, the discharge rate from the bitline with
-one cell read, the decision times against split from the sense core and SR
-latch with the split set through 1 kohm, and the offset and bounce
-sensitivity from bisections with and without the bounce, once with no
-mismatch and on 20 fixed-seed mismatch samples (fewer than the offset row's
-30). It then compares the model's read time with its own run of the
-transistor read deck.
+on the extracted core: the phase timing (wordline to sense enable, the read
+wordline's width and the sense pulse) from the column's own read, the deck
+of the phases bench, whose edges also clock the threshold and decision
+decks; the discharge rate from the bitline with one cell read, the decision
+times against split from the sense core and SR latch with the split set
+through 1 kohm, and the offset and bounce sensitivity from bisections with
+and without the bounce, once with no mismatch and on 20 fixed-seed mismatch
+samples (fewer than the offset row's 30). It then compares the model's read
+time with its own run of the transistor read deck.
 
 .. list-table:: Model parameters and read time at each corner (model bench, CI)
    :header-rows: 1
@@ -440,99 +526,101 @@ transistor read deck.
      - sf
      - fs
    * - wordline 50% to sense enable 50% (ns)
-     - 1.06
-     - 0.93
-     - 1.12
-     - 0.94
-     - 1.04
+     - 1.47
+     - 1.53
+     - 1.44
+     - 1.46
+     - 1.62
+   * - read wordline width, 50% to 50% (ns)
+     - 1.15
+     - 1.00
+     - 1.17
+     - 1.02
+     - 1.18
    * - sense enable width (ns)
-     - 1.17
-     - 1.09
-     - 1.17
-     - 1.10
-     - 1.17
+     - 1.30
+     - 1.32
+     - 1.27
+     - 1.30
+     - 1.31
    * - bitline discharge rate (mV/ns)
      - 282
-     - 226
-     - 320
+     - 225
+     - 319
      - 302
      - 147
    * - gain at sense enable
-     - 8.71
-     - 6.13
-     - 8.38
-     - 6.94
-     - 6.28
+     - 8.95
+     - 6.27
+     - 8.47
+     - 6.73
+     - 6.98
    * - offset with no mismatch (mV)
-     - 0.35
-     - 0.02
-     - 0.82
+     - 0.31
      - 0.01
-     - 0.92
+     - 0.76
+     - 0.01
+     - 0.74
    * - offset sigma, 20 samples (mV)
-     - 1.41
-     - 1.61
-     - 1.88
-     - 1.66
-     - 2.03
+     - 1.70
+     - 2.26
+     - 1.97
+     - 2.24
+     - 2.12
    * - bounce error per 100 mV, no mismatch (mV)
-     - -0.15
-     - -0.22
+     - -0.16
+     - -0.21
      - -0.18
-     - -0.17
-     - -0.23
+     - -0.18
+     - -0.21
    * - bounce error sigma per 100 mV (mV)
-     - 0.36
-     - 1.03
-     - 0.23
-     - 1.02
-     - 0.46
+     - 0.29
+     - 0.81
+     - 0.31
+     - 0.74
+     - 0.47
    * - split at sense enable, model (mV)
-     - 299
-     - 210
-     - 359
-     - 283
-     - 152
+     - 324
+     - 225
+     - 372
+     - 307
+     - 174
    * - split at sense enable, transistors (mV)
-     - 299
-     - 209
-     - 359
-     - 282
-     - 152
+     - 323
+     - 221
+     - 374
+     - 301
+     - 174
    * - read time, model (ns)
-     - 1.797
-     - 2.297
-     - 1.639
-     - 2.224
-     - 1.854
+     - 2.226
+     - 2.955
+     - 1.965
+     - 2.827
+     - 2.457
    * - read time, transistors (ns)
-     - 1.763
-     - 2.207
-     - 1.622
-     - 2.152
-     - 1.832
+     - 2.192
+     - 2.841
+     - 1.953
+     - 2.724
+     - 2.436
    * - read time error (%)
-     - 1.95
-     - 4.10
-     - 1.06
-     - 3.34
-     - 1.23
+     - 1.56
+     - 4.03
+     - 0.64
+     - 3.76
+     - 0.84
    * - failures at 10 mV, 100000 draws (ppm)
      - 30 (bound)
-     - 380
+     - 90
      - 30 (bound)
-     - 30 (bound)
+     - 30
      - 10
 
 The model's read time is the wordline-to-sense interval plus the decision
-time at the split that the discharge rate gives by sense enable. It is
-within 1.6% of the transistors at every corner (CI). The read time depends
-on the delay input alone, so the failure rate at 10 mV carries the other
-two. The table above and the count below were run before the sequencer's
-rework for the kit cells' layouts, when the sense pulse at ss was 1.09 ns
-and the StrongARM needed 0.95 ns to 1.13 ns of it, so small inputs ran out
-of time there; the pulse is now 1.29 ns at ss (model bench phase run, CI),
-and the count has not been run again.
+time at the split that the discharge rate gives by sense enable, and the
+split grows only while the read wordline is high, which at every corner
+ends before sense enable rises. The read time depends on the delay input
+alone, so the failure rate at 10 mV carries the other two.
 
 Failure rate against split
 --------------------------
@@ -540,22 +628,23 @@ Failure rate against split
 ``make failrate`` runs the model bench at each corner and then counts, over
 a million fixed-seed draws of sense amplifiers (seed 1), the sense
 amplifiers that misread either value at splits from 2 mV to 30 mV under the
-100 mV bounce. A
-split where no read failed is given as the bound 3/N, 3 ppm, and never as
-zero. The table is ``doc/failrate.csv``.
+100 mV bounce. A split where no read failed is given as the bound 3/N,
+3 ppm, and never as zero. The table is ``doc/failrate.csv``, counted by
+``model/failrate.tcl`` (the count of ``make failrate``) on the parameter
+files that the model bench wrote at each corner in CI.
 
 At 15 mV and above no read failed at any corner, so every corner reads a
 15 mV split under the bounce with fewer than 3 ppm of sense amplifiers
 failing, half the specification's 30 mV. At 10 mV the count is at most
-3 ppm at tt and ff, 1 ppm at sf, 4 ppm at fs and 330 ppm at ss, where the
-StrongARM is slow enough that small inputs miss the sense pulse (``make
-failrate``, run on 2026-12-25). The plot is under Plots below.
+3 ppm at tt, 1 ppm at ff, 5 ppm at fs, 25 ppm at sf and 77 ppm at ss,
+where the offset sigma of the model's 20 samples is largest. The plot is
+under Plots below.
 
 Sequencer
 ---------
 
-The sequencer is 60 cells of sky130_fd_sc_hd from Yosys, 11 of them
-registers and latches and one a delay cell. The RTL places the clock buffer
+The sequencer is 64 cells of sky130_fd_sc_hd from Yosys: 11 registers and
+latches, five delay cells, a tie cell and the gates. The RTL places the clock buffer
 (``clkbuf_2``), the counter registers, the counter's decode, the window
 latch, the phase drivers, the output register,
 the precharge interlock and the wordline drivers as kit cells, so their
@@ -572,10 +661,11 @@ extraction of the kit's layout, through the ``[[cell]]`` entries that
 when a cell has none). Each net of the sequencer carries a grounded wire
 load from ``synth/wire_loads.txt``, which the flow writes from the routed
 layout's extraction (routed capacitance times 1.2, rounded up to 0.1 fF, at
-least 0.5 fF; 153.9 fF over 69 nets against 125.0 fF routed). The flow
+least 0.5 fF; 150.6 fF over 73 nets against 120.8 fF routed, flow bench,
+CI). The flow
 bench fails the project row on any routed net above its estimate.
 
-.. list-table:: Supply current at tt, 1.8 V, 27 C, alternating reads every 10 ns, each group from its own supply (sim read at tt)
+.. list-table:: Supply current at tt, 1.8 V, 27 C, alternating reads every 10 ns, each group from its own supply (read bench at tt, CI)
    :header-rows: 1
 
    * - group
@@ -583,44 +673,49 @@ bench fails the project row on any routed net above its estimate.
      - current
    * - sequencer, 400 MHz core
      - clock buffer, counter, window latch and the gates between them
-     - 64.2 uA
+     - 64.5 uA
    * - sequencer, once an access
      - input latches, row decode, output register, write data
-     - 25.5 uA
+     - 25.7 uA
    * - sequencer, phase drivers
-     - ``pre_n`` and its interlock, the delayed sense path, ``sae``,
-       ``az``, ``az_n``, ``wen``, with the column's gates and wires on them
-     - 26.1 uA
+     - ``pre_n`` and its interlock, the four delay cells of the sense
+       path, ``sae``, ``az``, ``az_n``, ``wen``, with the column's gates and
+       wires on them
+     - 44.6 uA
    * - sequencer, wordline drivers
      - wordline gate, group enables, 16 wordline drivers
-     - 12.7 uA
+     - 11.8 uA
    * - column
      - cells, precharge, write driver, SR latch
-     - 7.3 uA
+     - 6.9 uA
    * - sense core
      - preamplifier and StrongARM, extracted
-     - 54.5 uA
+     - 53.7 uA
 
 The groups add up to the supply row's figure above. What holds the core
 above the architecture's budget, and the attempts to bring the sequencer to
 its floor, are in the design failures note, "Sequencer at its power floor".
 
 At e5 of a write the precharge waits for the wordline: ``pre_n`` is a
-NAND of the inverted window and a delayed NOR of the four group enables,
-so it falls only after every group enable is low and a ``dlygate4sd1_1``
-has passed, while each wordline falls one gate after its group enable. At
-e3 the window raises ``pre_n`` two stages after its own rise, before any
-group enable can rise.
+NAND of the inverted window, the inverted delayed window and a delayed NOR
+of the four group enables, so it falls only after sense enable has fallen,
+every group enable is low and a ``dlygate4sd1_1`` has passed, while each
+wordline falls one gate after its group enable. At e3 the window raises
+``pre_n`` two stages after its own rise, before any group enable can rise.
 
 Sense enable rises at e4 through a counter register and falls at e5
-through the window latch, which is faster, and at ss, -40 C the wordline
-lags e3 by more than a slot. Sense enable therefore takes ``count[1]``
-through two inverters and the window through four, and auto-zero closes
-from the same delayed window, so the pulse keeps its width and the bitlines
-split for longer before the StrongARM is clocked. The clock buffer, the
-``count[1]`` register and its inverter have the stronger outputs, and the
-output register is a ``dfrtp_4`` clocked at e0 by ``count1_n``. At ss and
-sf, -40 C ``data_out`` still settles later than 2 ns after e0 (design
+through the window latch. Each of the two paths passes a
+``clkdlybuf4s50_1`` and a shorter delay cell (``dlymetal6s2s_1`` after
+``count[1]``, ``dlygate4sd1_1`` after the window), so the pulse keeps its
+width and comes about 1.5 ns after the wordline. Sense enable takes the
+delayed window through two inverters, the precharge gate through three and
+auto-zero through four, so the StrongARM's reset kick lands before
+auto-zero closes. Static timing cannot see that order, because auto-zero
+also follows the window itself, so the phases bench holds it as a row on
+the transistors. Auto-zero opens with the window at e3. The clock buffer,
+the ``count[1]`` register and its inverter have the stronger outputs, and
+the output register is a ``dfrtp_4`` clocked at e0 by ``count1_n``. At ss
+and sf, -40 C ``data_out`` still settles later than 2 ns after e0 (design
 failures, "Slow corner on the kit cells' layouts").
 
 The SDC times every output from the access timing: every line has settled
@@ -637,21 +732,21 @@ and fails when that report is missing.
      - worst hold margin
      - wordline off to precharge on at e5
    * - slow (ss, -40 C, 1.60 V)
-     - 0.084 ns
-     - 0.153 ns
-     - 0.207 ns
+     - 0.052 ns
+     - 0.138 ns
+     - 0.254 ns
    * - slow (ss, 100 C, 1.60 V)
-     - 0.067 ns
-     - 0.234 ns
-     - 0.109 ns
+     - 0.108 ns
+     - 0.220 ns
+     - 0.133 ns
    * - fast (ff, -40 C, 1.95 V)
      - 0.020 ns
-     - 0.096 ns
-     - 0.057 ns
+     - 0.089 ns
+     - 0.061 ns
    * - fast (ff, 100 C, 1.95 V)
-     - 0.029 ns
-     - 0.112 ns
-     - 0.045 ns
+     - 0.031 ns
+     - 0.106 ns
+     - 0.049 ns
 
 Each corner is timed alone on the routed layout with its extracted
 parasitics and a 5% derate. A latch that borrows time shows a slack of
@@ -689,7 +784,7 @@ rebuilt and judged on one row.
    * - ``narrow_input_device``
      - one StrongARM input device 4 um wide in place of 6 um, in both views
      - model failure rate at 10 mV
-     - 11520 ppm
+     - 9240 ppm
    * - ``dropped_dummy_hookup``
      - bitline-side plate without its dummy hookup, layout only
      - plate match
@@ -697,7 +792,7 @@ rebuilt and judged on one row.
    * - ``data_out_after_write``
      - ``data_out`` loaded at every e0, after writes too
      - reset test
-     - 464 unknown outputs
+     - 928 unknown outputs
 
 Plots
 -----
@@ -706,8 +801,8 @@ Plots
 
    Decision time of the extracted core against the split beyond its
    threshold at each corner, from sense enable to the SR latch output, the
-   worse of the two values (``make failrate``, the model bench's decision
-   block run at each corner).
+   worse of the two values (the model bench's decision block run at each
+   corner, CI).
 
 .. figure:: offset_histogram.png
 
@@ -719,14 +814,17 @@ Plots
 .. figure:: bounced_read.png
 
    One 30 mV read with both rails bounced by 100 mV at sense enable at ss,
-   extracted core (``make plots``, bench ``bounced_read`` at ss). The
-   StrongARM decides 1.05 ns after sense enable, 0.1 ns before the pulse
-   ends, and the SR latch then holds the bit.
+   1.62 V, -40 C, extracted core, clocked as the column clocks it (``make
+   plots``, bench ``bounced_read`` at ss). The StrongARM decides 1.11 ns
+   after sense enable rises and 0.46 ns before it falls, and the SR latch
+   then holds the bit. The bounce leaves the sense gate 200 mV less supply
+   as well, which at this corner holds sense enable high for 1.57 ns,
+   longer than its width in the phase table above.
 
 .. figure:: failrate.png
 
    Model read failures against split under the 100 mV bounce at each
-   corner (``make failrate``).
+   corner (the count of ``make failrate`` on the parameter files of CI).
 
 .. figure:: sense_core_layout.png
 
@@ -739,23 +837,23 @@ The open rows stand in ``signoff/pending`` with their best figure and the
 attempts made, and are also in the design failures note:
 
 - the column at ss and sf, -40 C: ``data_out`` still settles later than
-  the bench's sample 2 ns after e0 (30 and 15 errors; Sequencer below and
-  the design failures note).
+  the bench's sample 2 ns after e0 (Specification rows; Sequencer above
+  and the design failures note).
 - supply current at tt (Specification rows, and its split under
   Sequencer), with every kit cell from its extracted layout and the routed
-  wire loads; on the kit's bare cell netlists it read 122.9 uA. The
-  sequencer draws more than the 70 uA that the architecture gives it, most
-  of it in its 400 MHz core.
-- gain at sense enable, 5.13 at ss against 12, at the sign-off corners and
-  at the crossings. The offset rows that the gain protects are met on the
-  extracted core.
-- auto-zero phase margin at fs, 1.62 V, -40 C, 53.8 deg against 60.
-- offset with no mismatch, 0.92 mV at fs and 0.82 mV at ff against 0.5 mV.
+  wire loads. The sequencer draws more than the 70 uA that the
+  architecture gives it, most of it in its 400 MHz core and its phase
+  drivers, whose delay cells hold sense enable about 1.5 ns after the
+  wordline.
+- gain at sense enable, 1.25 ns after a step at e3, at the sign-off corners
+  and at the crossings (Project rows). The offset rows that the gain
+  protects are met on the extracted core as the column clocks it.
+- auto-zero phase margin at fs, 1.62 V, -40 C (Project rows).
+- offset with no mismatch at ff and fs (Project rows).
 - the finger capacitor's design target of 50 fF to 60 fF and the kit's cap
   spread of 0.7 to 1.3, which no comb meets for both the gain and the
   start-up rows.
 
-The stretch offset sigma of 1.5 mV is missed (1.91 mV). At ss the StrongARM
-takes about 0.95 ns to decide even for large inputs, against the column's
-sense pulse of 1.29 ns there (model bench phase run at ss, CI). A 1.2 V
-supply variant is not covered.
+The stretch rows of the offset sigma and of the mean offset are missed
+(Specification rows and Project rows). A 1.2 V supply variant is not
+covered.

@@ -193,10 +193,10 @@ Cases from the second reading
        constant near 1.8 ns the preamp reaches a gain of about 7.5 by sense
        enable, 1.25 ns after a step at e3. A bench that lets the split
        settle would report half the true offset.
-     - Every sense bench (offset, split, bounce, preamp, startup) uses the
-       column's phase timing: auto-zero opens at e2, the split is applied
-       at e3 and sense enable rises at e4. The gain reached at sense enable
-       is held as a row and the budget uses it.
+     - Every sense bench (offset, split, bounce, preamp, startup) was
+       clocked from ideal edges: auto-zero opening at e2, the split at e3
+       and sense enable at e4 (see case 37). The gain reached at sense
+       enable is held as a row and the budget uses it.
      - project row ``preamp_gain_at_sense`` (bitline to preamp output,
        1.25 ns after a step at e3), every corner
      - CI: k A at sense enable 17.7 at tt, 12.8 at ss, 14.9 at ff, 14.5 at
@@ -487,7 +487,7 @@ run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
      - flop bench (project row ``flop_clock_power``), read bench at tt,
        flow bench (project row ``flow_wire_estimate``)
      - CI: 9.643 uA with the cell's entry, met; no routed net above its
-       estimate. Read bench: the datasheet's supply table (sim read at tt);
+       estimate. Read bench: the datasheet's supply table;
        the supply row is missed and listed with its analysis.
    * - 34
      - No output of the routed sequencer was timed, and at e5 of a write
@@ -529,8 +529,14 @@ run of the committed design; the flow bench is ``tclsh flow/run.tcl``.
        clocked elements and clock buffer take 37 uA on their clock alone by
        the kit's typical Liberty, before any data or output load.
      - read bench at tt, split by group
-     - the datasheet's supply table (sim read at tt); the row stays missed
+     - the datasheet's supply table; the row stays missed
        and listed, with the attempts in the design failures note.
+   * - 37
+     - Ideal edges gave the split 1.25 ns before sense enable; the column
+       gave 0.52 ns at ss, -40 C, and 4.41 mV.
+     - Benches on the column's timing; sense enable 1.5 ns after the wordline.
+     - phases, offset benches
+     - CI of 2026-12-27: 2.02 mV.
 
 Changes to the plan
 -------------------

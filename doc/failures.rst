@@ -520,6 +520,72 @@ the router had not reported. The core utilisation is now 29% in place of
 run). The wire loads were written again from that layout, and the read
 split at ss is then 106.4 mV (read bench at ss).
 
+Offset on the sequencer's own phase timing
+------------------------------------------
+
+The offset, bounce, split and model threshold decks drove ``az``,
+``pre_n`` and ``sae`` from ideal edges at e2, e3 and e4 and set the split at
+e3, so the preamplifier always had 1.25 ns to integrate it. In the column
+the wordline reached half supply 2.21 ns after e3 at ss, -40 C and sense
+enable followed it by only 0.52 ns. Once the decks replayed the column's
+phase timing and set the split from the wordline's 50% time, the offset
+sigma read 4.41 mV at ss, 1.62 V, -40 C, 3.47 mV at 125 C, and 2.91 mV
+and 2.95 mV at tt, 1.62 V, and the bounce error under mismatch 3.83 mV at
+ss (offset and bounce benches on the landed sequencer). The residue is the
+StrongARM's own offset over the preamplifier's gain at sense enable, and
+that gain grows with the time that the split has had.
+
+Each step below was run on the phases bench at the eight points of the
+table, and the first and the last also on the offset bench with 30 samples
+at tt and ss, 1.62 V, -40 C and 125 C (``signoff sim``):
+
+- The table's sense enable, auto-zero and precharge edges moved later by
+  hand, with no circuit change: 2.50 mV at ss, -40 C for 1.12 ns from the
+  wordline to sense enable, 2.00 mV for 1.52 ns. On the ideal-edge deck at
+  ss, opening auto-zero 1.2 ns before sense enable in place of 2.5 ns left
+  the offset at 3.2 mV for a 0.5 ns gap, so the gap alone sets it.
+- A ``dlygate4sd3_1`` in each path into sense enable: the gap at ss,
+  -40 C grew only to 0.96 ns. By the kit's models this cell takes 0.45 ns
+  at ss, -40 C, 0.58 ns at tt and 0.97 ns at sf, while the wordline is
+  slowest at ss.
+- A second ``dlygate4sd3_1`` on ``count[1]`` alone: at sf, -40 C sense
+  enable rose so late that it never reached 70% of the supply.
+- A ``clkdlybuf4s50_1`` and a shorter delay cell in each path: 1.44 ns to
+  1.64 ns from the wordline to sense enable and a pulse of 1.27 ns to
+  1.36 ns at the eight points, and 1.44 mV to 1.79 mV of offset sigma at
+  tt and ss with the 16 idle cells as whole cells. Kept.
+
+Static timing then took the window's own fall through the auto-zero gate
+as a closing of auto-zero 1.3 ns before sense enable fell, at the slow
+Liberty. The gate closes only once the delayed window has fallen too, and
+neither a false path nor a stopped clock removed that edge from the check,
+so the SDC dropped the check and the phases bench measures the order on
+the transistors. With the faster auto-zero gate that the kick order then
+needed, ``az_n`` settled 0.02 ns after the next e0 at the slow Liberty,
+-40 C, until its inverter got double drive. The four delay cells draw about
+15 uA at tt (2.6 uA to 4.3 uA each, by one pulse of each through a cell
+alone), so the listed supply current rose.
+
+The decks' transients now take 50 ps steps: on the 30 samples at ss they gave
+the offsets of 10 ps steps within 0.004 mV in about a third of the time.
+The first clean-clone CI run of the retimed benches still used 349 minutes
+of CPU on 8 cores, and the 16 idle cells took 42% of each transient of the
+offset bench. They now enter the decks as their access devices on held
+storage nodes, which is all that the bitlines see of them with the
+wordlines low. The fixed-seed samples are then new draws, and the offset
+sigma at the four points moved from 1.44 mV to 1.79 mV to 1.62 mV to
+2.02 mV (offset bench at tt and ss).
+
+The next clean-clone CI run on 8 cores, 405 minutes of CPU, failed: the
+model bench passed its 20-minute time-out at tt, ff, sf and fs. It spent
+six of those minutes writing its 21 threshold decks, because finding the
+sense core in the run's netlist with one regular expression over the whole
+netlist took about 10 s of CPU for each deck that a timed bench writes. The
+netlist is now read a line at a time, in 5 ms, and the decks are
+byte-identical. The model bench now has 40 minutes a corner. A clean-clone
+run pinned to two cores still does not finish within 120 minutes (the
+README, "Run times").
+
 Reset with the clock held high
 ------------------------------
 

@@ -32,16 +32,13 @@ extraction of it, and the leaf cells, the column wiring and the sequencer are
 simulated from their schematics (xschem netlists and kit-cell SPICE, with
 junction areas and estimated wire loads); each kit cell of the sequencer is
 simulated from Magic's extraction of the kit's own layout, and each of its
-nets carries the routed design's wire load. "CI" is `signoff run
-signoff/cansense.toml` as run by `.ci/run` on a clean clone on 2026-12-26.
-"Sim" is one `signoff sim signoff/cansense.toml BENCH --corner CORNER` run,
-and "first landing" is the CI run of the design before the core was drawn.
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf
-(1.62 V, -40 C) and fs (1.62 V, 125 C).
+nets carries the routed design's wire load. The corners are tt (1.8 V,
+27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, -40 C) and fs
+(1.62 V, 125 C).
 
 ![Drawn sense core](doc/sense_core_layout.png)
 
-The drawn core is 20.4 um by 57.2 um. The two combs sit at the bottom, each
+The two combs of the drawn core sit at the bottom, each
 plate with its bitline below and its inverter input above, and the bitline
 plate carries a reflected copy of the input plate's hookup. Above them come
 the preamplifier row, the input pair and tail facing the latch row across
@@ -50,62 +47,56 @@ ends SIGNOFF PASS: zero errors in KLayout's deck and Magic's full rules, an
 LVS match in netgen, and the core alone reading a 30 mV split at tt, ss and
 ff.
 
-| row of the specification | limit | extracted core (CI) | where | schematic | run of the schematic figure |
-|---|---|---|---|---|---|
-| column writes and reads the checkerboard and its inverse, tt | 0 errors | 0 | tt | 0 | first landing |
-| the same at every corner | 0 errors | **30 at ss and 15 at sf, listed** | ss | 0 | first landing |
-| offset sigma after auto-zero, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | 1.91 mV | ss, 1.62 V, 125 C | 1.34 mV | first landing |
-| error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | 0.23 mV | fs | 0.21 mV | first landing |
-| 30 mV split through 1 kohm, both polarities | resolved | resolved | all five | resolved | first landing |
-| wordline at 50% to valid latch output | 4.5 ns | 1.86 ns | ss, 1.62 V, -40 C | 2.17 ns | first landing |
-| supply current, alternating reads | 120 uA | **190.3 uA, listed** | tt | 122.9 uA on the kit's bare cell netlists | CI of the previous landing |
-| auto-zero loop phase margin | 60 deg | 75.0 deg | fs | 85.7 deg | first landing |
-| auto-zero start-up residue | 0.5 mV | 0.163 mV | ss | 0.112 mV | first landing |
-| plate-to-ground match of each finger capacitor | 2% | 0.064% | | | only on the extraction |
-| model read time against the transistors | 10% | 1.6% (model against the extracted core) | ss | | the model simulates no schematic |
-| sequencer bench and reset test (RTL and synthesised netlist in Icarus with the read-path model) | 0 failures, 0 unknowns | 0 and 0 on each | | | RTL and netlist only |
-| routed sequencer: worst slack at the slow and fast Liberty, each at -40 C and 100 C, with a 5% derate, violations | at least 0 ns, 0 violations | 0.067 ns and 0.020 ns, 0 violations | fast, -40 C | | routed layout only |
+Every row below is judged by `signoff run signoff/cansense.toml` at every
+sign-off corner, and each figure is in the datasheet with its view and the
+run that made it. Rows that are still missed stand in `signoff/pending`
+with their best figure, their analysis and the attempts made.
 
-The stretch offset sigma of 1.5 mV is missed on the extracted core (1.41 mV
-to 1.91 mV over the four points). The supply current is listed in
-`signoff/pending` with its analysis and the attempts made; the datasheet
-splits it by supply group (sim read, tt), and the design failures note
-holds the sequencer's attempts at its power floor.
+| row of the specification | limit | status on the extracted core |
+|---|---|---|
+| column writes and reads the checkerboard and its inverse, tt | 0 errors | met |
+| the same at every corner | 0 errors | **missed at ss and sf, listed** |
+| offset sigma after auto-zero, 30 fixed-seed samples | 2.5 mV (stretch 1.5 mV) | met (stretch missed) |
+| error from 100 mV bounce at sense enable | 3 mV (stretch 1 mV) | met (stretch met) |
+| 30 mV split through 1 kohm, both polarities | resolved | met |
+| wordline at 50% to valid latch output | 4.5 ns | met |
+| supply current, alternating reads | 120 uA | **missed, listed** |
+| auto-zero loop phase margin | 60 deg | met |
+| auto-zero start-up residue | 0.5 mV | met |
+| plate-to-ground match of each finger capacitor | 2% | met |
+| model read time against the transistors | 10% | met |
+| sequencer bench and reset test | 0 failures, 0 unknowns | met |
+| routed sequencer: slack at the slow and fast Liberty with a 5% derate, violations | at least 0 ns, 0 violations | met |
 
 The project holds further rows of its own, each from a case of the design
-review. Rows missed on the extracted core after recorded attempts are listed
-in `signoff/pending` with their best figure.
+review.
 
-| project row | limit | extracted core (CI) | where |
-|---|---|---|---|
-| model failure rate at a 10 mV split under the bounce, 100000 draws | at most 160 ppm | 30 ppm, the bound from the count (no read failed) | tt |
-| gain k A at sense enable, 1.25 ns after a step at e3 | at least 12 | **5.13, listed** | ss |
-| the same at both supply and temperature ends of every corner | at least 12 | **5.13, listed** | ss, 1.62 V, -40 C |
-| auto-zero phase margin at the same 20 points | at least 60 deg | **53.8 deg, listed** | fs, 1.62 V, -40 C |
-| offset with no mismatch | at most 0.5 mV | **0.92 mV, listed** (0.35 mV at tt, 0.03 mV at ss) | fs |
-| mean offset of the 30 samples (stretch) | within 0.5 mV | 0.46 mV | tt, 1.62 V, 125 C |
-| bitline split at sense enable, whole column | at least 100 mV | 106 mV | ss |
-| lowest bitline during a read | at least 1.0 V | 1.46 V | tt |
-| lowest preamplifier input | at least -0.3 V | -0.05 V | sf |
-| highest preamplifier input, margin under vdd + 0.3 V | at least 0 V | 0.84 V | fs |
-| 30 mV split under 100 mV bounce, both polarities, before sense enable falls | resolved | resolved | all five |
-| bounce error, 10 fixed-seed mismatch samples | 3 mV | 1.89 mV | ss |
-| read current of one cell | 40 uA to 60 uA | 47.5 uA | tt |
-| read current of one cell, slow NMOS and cold | at least 15 uA | 39.6 uA | ss |
-| cell write under mismatch, 30 samples at sf and fs, both temperature ends | within 2.5 ns | 1.31 ns | fs, 125 C |
-| cell holds its data on a read under mismatch, same samples | no flip | no flip | all 120 |
-| read bump of the low cell node (stretch) | 100 mV | 94.8 mV | fs, -40 C |
-| write order at e5: wordline below 10% before `pre_n` below 90% | at least 0 ns | 0.130 ns | ff |
-| clock current of one `dfrtp_1` at 400 MHz, data held, tt | 6.825 uA to 11.375 uA | 9.643 uA (3.82 uA without its extracted layout) | tt |
-| routed sequencer endpoints without a check; routed nets above their wire-load estimate | 0; 0 | 0; 0 | |
+| project row | limit | status on the extracted core |
+|---|---|---|
+| model failure rate at a 10 mV split under the bounce, 100000 draws | at most 160 ppm | met |
+| gain k A at sense enable, 1.25 ns after a step at e3 | at least 12 | **missed, listed** |
+| the same at both supply and temperature ends of every corner | at least 12 | **missed, listed** |
+| auto-zero phase margin at the same 20 points | at least 60 deg | **missed at fs, 1.62 V, -40 C, listed** |
+| offset with no mismatch | at most 0.5 mV | **missed at ff and fs, listed** |
+| mean offset of the 30 samples (stretch) | within 0.5 mV | missed |
+| bitline split at sense enable, whole column | at least 100 mV | met |
+| lowest bitline during a read | at least 1.0 V | met |
+| lowest and highest preamplifier input | -0.3 V to vdd + 0.3 V | met |
+| 30 mV split under 100 mV bounce, both polarities, before sense enable falls | resolved | met |
+| bounce error, 10 fixed-seed mismatch samples at tt and ss | 3 mV | met |
+| read current of one cell, tt, and slow NMOS and cold | 40 uA to 60 uA; at least 15 uA | met |
+| cell write and read under mismatch, 30 samples at sf and fs, both temperature ends | within 2.5 ns; no flip | met |
+| read bump of the low cell node (stretch) | 100 mV | met |
+| write order at e5: wordline below 10% before `pre_n` below 90% | at least 0 ns | met |
+| clock current of one `dfrtp_1` at 400 MHz, data held, tt | 6.825 uA to 11.375 uA | met |
+| routed sequencer endpoints without a check; routed nets above their wire-load estimate | 0; 0 | met |
+| phase timing table against the column's read; phase lines of the sense core's benches against the column | 5 ps; 10 ps | met |
+| StrongARM reset before auto-zero closes, in the column's read | at least 0 ns | met |
 
-The four planted faults are caught in CI. Dropping the bitline plate's dummy
-hookup moves the plate match to 64%. A StrongARM input pair crossed in both
-the schematic and the layout (so LVS still matches) fails the 30 mV split at
-every corner. One StrongARM input device drawn 4 um wide in place of 6 um,
-again in both views, moves the offset by 7.9 mV at tt and the model's
-failure rate at 10 mV to 11520 ppm. A sequencer that loads `data_out` after
-writes too leaves 464 unknown outputs in the reset test.
+The four planted faults (a dropped dummy hookup of a finger capacitor plate,
+a crossed StrongARM input pair, a narrow StrongARM input device and a
+sequencer that loads `data_out` after writes) are each caught by their row
+in CI; the datasheet gives the figure under each.
 
 The datasheet (`doc/datasheet.rst`) gives the access timing, every row with
 the view and run behind it, the model's parameters at each corner, the
@@ -129,7 +120,10 @@ each row, and the corners note holds the crossings of supply and temperature.
 An access is four clock cycles. Edge e0 is the rising edge that starts it and
 each later half cycle is one more edge. The wordline is high from e3 to e4 on
 a read and to e5 on a write, sense enable from e4 to e5, precharge from e5 to
-e3 of the next access, and auto-zero is open only from e2 to e5 of a read.
+e3 of the next access, and auto-zero is open only from e3 to e5 of a read.
+Each line follows its edge by a few gate delays, and sense enable by two
+delay cells as well, so that it rises about 1.5 ns after the wordline; the
+datasheet gives each line's time at each corner.
 
 ## Using it
 
@@ -163,22 +157,29 @@ committed. `.ci/run` installs what it is missing and runs `make test`.
 
 ## Run times
 
-The whole CI on a clean clone with 8 cores took 1027 s on 2026-12-26, 855 s
-of it in the benches of the column configuration, run side by side, and
-166 s in its four planted faults; the shell's `times` gave 116.6 minutes of
-user and 1.3 minutes of system time in the tools. With the kit's bare cell
-netlists the run took 821 s (2026-12-25); the 206 s more come with every
-kit cell from its extracted layout, the sequencer's wire loads and its
-larger netlist, which were not timed apart. On 2 cores the CPU time alone
-gives at least 59 minutes of wall time; no 2-core run was made. The longest runs are the column bench,
-about 6.2 minutes a corner with the five corners running together, and the
-model bench, about 5 minutes a corner (its ngspice decks, up to three at a
-time, and the model in Icarus). Each read run takes about two minutes, each
-bounce run 28 s to 38 s, each offset run 6 s to 10 s, the flow bench 65 s,
-the logic bench 4 s and every other run a few seconds. The configuration of
-the drawn core alone (DRC, LVS, extraction and its bench) takes about 10 s.
-`make failrate` took 18 minutes, most of it in the million draws at each
-corner, and `make plots` 33 s.
+The whole CI on a clean clone, pinned to six of this machine's eight cores,
+took 4215 s on 2026-12-27, and the shell's `times` gave 360.8 minutes of
+user and 2.7 minutes of system time in the tools. For its first 49 minutes
+another CI run used the other two cores, and for 17 minutes the failure
+count below shared its six. The runs contend for the machine: the column
+bench, one ngspice run a corner, took 29 to 34 minutes a corner with its
+five corners side by side, more than on two cores below.
+
+On two cores the CI does not finish within 120 minutes. A clean-clone run
+pinned to two cores, with the benches as they are and the model bench's old
+20-minute time-out, was stopped after 118 minutes, with the column bench
+done at tt and ss and under way at ff and sf, and the write, cell, flop,
+phases, auto-zero, preamplifier, start-up, flow and logic benches and the
+four planted faults not yet run. Up to then, with two runs at a time, each
+offset run took about 15 s (125 runs), each read run about 6 minutes (seven
+points), the model bench 14 to 20 minutes a corner (at sf it did not
+finish within that time-out) and the column bench 22 and 19 minutes at tt and ss. The
+model bench repeats the read bench's deck at each corner, and draws its 20
+mismatch samples at every corner, though CI judges the failure count at tt
+alone.
+
+`make failrate`'s count of a million draws at each corner took 17 minutes
+after the model bench's runs, which take as long as in CI.
 
 ## Layout of the repository
 
